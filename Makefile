@@ -21,7 +21,7 @@ build/cells/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # The leaf cells are written from the device tables in tools/schematics.
-SCHEMATICS := bias mirror pnp_pair preamp_core oneshot filter
+SCHEMATICS := bias mirror pnp_pair preamp_core preamp_drivers oneshot filter
 schematics:
 	@for cell in $(SCHEMATICS); do $(PYTHON) tools/schematics/$$cell.py || exit 1; done
 

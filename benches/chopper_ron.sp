@@ -9,7 +9,8 @@ vhold hold 0 {vdd}
 vpass pass 0 0
 vs1 s1 0 0.8
 vs8 s8 0 0.8
-xdut vdd 0 s1 s8 ph1 ph2 bias_pulse hold pass ibias vcm_pre outp_pre outn_pre preamp_core
+xdrv vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n rb_en pass_on pass_n preamp_drivers
+xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 * the phase-1 switch from S1 to the positive Cin carries all the current of this source
 vdelta s1 xdut.cinp 1m
 .control

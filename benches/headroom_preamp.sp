@@ -11,7 +11,8 @@ vph2 ph2 0 {vdd}
 vbp bias_pulse 0 0
 vhold hold 0 {vdd}
 vpass pass 0 0
-xdut vdd 0 s1 s8 ph1 ph2 bias_pulse hold pass ibias vcm_pre outp_pre outn_pre preamp_core
+xdrv vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n rb_en pass_on pass_n preamp_drivers
+xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 xrlp outp_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
 xrln outn_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
 vfload fload 0 0.6

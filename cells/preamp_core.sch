@@ -9,15 +9,17 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -560 0 0 {name=p3 lab=S1}
 C {ipin.sym} -400 -540 0 0 {name=p4 lab=S8}
-C {ipin.sym} -400 -520 0 0 {name=p5 lab=ph1}
-C {ipin.sym} -400 -500 0 0 {name=p6 lab=ph2}
-C {ipin.sym} -400 -480 0 0 {name=p7 lab=bias_pulse}
-C {ipin.sym} -400 -460 0 0 {name=p8 lab=hold}
-C {ipin.sym} -400 -440 0 0 {name=p9 lab=pass}
-C {iopin.sym} -400 -420 0 0 {name=p10 lab=ibias}
-C {ipin.sym} -400 -400 0 0 {name=p11 lab=vcm_pre}
-C {opin.sym} -400 -380 0 0 {name=p12 lab=OUTP_PRE}
-C {opin.sym} -400 -360 0 0 {name=p13 lab=OUTN_PRE}
+C {ipin.sym} -400 -520 0 0 {name=p5 lab=en1}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=en1_n}
+C {ipin.sym} -400 -480 0 0 {name=p7 lab=en2}
+C {ipin.sym} -400 -460 0 0 {name=p8 lab=en2_n}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=rb_en}
+C {ipin.sym} -400 -420 0 0 {name=p10 lab=pass_on}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=pass_n}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=ibias}
+C {ipin.sym} -400 -360 0 0 {name=p13 lab=vcm_pre}
+C {opin.sym} -400 -340 0 0 {name=p14 lab=OUTP_PRE}
+C {opin.sym} -400 -320 0 0 {name=p15 lab=OUTN_PRE}
 T {Cap array, 10 units of 0.5 pF with dummies around. Row 1: A B a B A, row 2: B A b A B. A = Cin positive, B = Cin negative, a = Cfb positive, b = Cfb negative.} -400 -300 0 0 0.25 0.25 {}
 T {Cin and Cfb: top plate to the chopper and to the virtual ground respectively.} -400 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPBIAS L=0.5 W=10 nf=2 mult=1
@@ -410,534 +412,3 @@ C {capa.sym} 2000 1800 0 0 {name=CWOUTN m=1 value=20f}
 C {lab_pin.sym} 2000 1770 0 0 {name=l179 lab=outn}
 C {lab_pin.sym} 2000 1830 0 0 {name=l180 lab=VSS}
 T {as CWOUTP} 2040 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MNPH1A L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 1 {name=l181 lab=ph1_n}
-C {lab_pin.sym} 2380 1800 0 0 {name=l182 lab=ph1}
-C {lab_pin.sym} 2420 1830 0 1 {name=l183 lab=VSS}
-C {lab_pin.sym} 2420 1800 0 1 {name=l184 lab=VSS}
-T {input buffer} 2440 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1800 0 0 {name=MPPH1A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1830 0 1 {name=l185 lab=ph1_n}
-C {lab_pin.sym} 2780 1800 0 0 {name=l186 lab=ph1}
-C {lab_pin.sym} 2820 1770 0 1 {name=l187 lab=VDD}
-C {lab_pin.sym} 2820 1800 0 1 {name=l188 lab=VDD}
-T {twice the nMOS width for equal edges} 2840 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=MNPH1B L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2070 0 1 {name=l189 lab=p1}
-C {lab_pin.sym} -20 2100 0 0 {name=l190 lab=ph1_n}
-C {lab_pin.sym} 20 2130 0 1 {name=l191 lab=VSS}
-C {lab_pin.sym} 20 2100 0 1 {name=l192 lab=VSS}
-T {logic inverter, near minimum} 40 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MPPH1B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2130 0 1 {name=l193 lab=p1}
-C {lab_pin.sym} 380 2100 0 0 {name=l194 lab=ph1_n}
-C {lab_pin.sym} 420 2070 0 1 {name=l195 lab=VDD}
-C {lab_pin.sym} 420 2100 0 1 {name=l196 lab=VDD}
-T {twice the nMOS width for equal edges} 440 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MNDL1A L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2070 0 1 {name=l197 lab=d1a}
-C {lab_pin.sym} 780 2100 0 0 {name=l198 lab=p1}
-C {lab_pin.sym} 820 2130 0 1 {name=l199 lab=VSS}
-C {lab_pin.sym} 820 2100 0 1 {name=l200 lab=VSS}
-T {delay: 0.69 R C plus two gates, 3 to 8 ns} 840 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=MPDL1A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2130 0 1 {name=l201 lab=d1a}
-C {lab_pin.sym} 1180 2100 0 0 {name=l202 lab=p1}
-C {lab_pin.sym} 1220 2070 0 1 {name=l203 lab=VDD}
-C {lab_pin.sym} 1220 2100 0 1 {name=l204 lab=VDD}
-T {twice the nMOS width for equal edges} 1240 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2100 0 0 {name=RDL1 W=0.35 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 2070 0 0 {name=l205 lab=d1a}
-C {lab_pin.sym} 1600 2130 0 0 {name=l206 lab=d1b}
-C {lab_pin.sym} 1580 2100 0 0 {name=l207 lab=VSS}
-T {43 kOhm} 1640 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2100 0 0 {name=CDL1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 2070 0 0 {name=l208 lab=d1b}
-C {lab_pin.sym} 2000 2130 0 0 {name=l209 lab=VSS}
-T {0.13 pF} 2040 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2100 0 0 {name=MNDL1B L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 2070 0 1 {name=l210 lab=p1d}
-C {lab_pin.sym} 2380 2100 0 0 {name=l211 lab=d1b}
-C {lab_pin.sym} 2420 2130 0 1 {name=l212 lab=VSS}
-C {lab_pin.sym} 2420 2100 0 1 {name=l213 lab=VSS}
-T {logic inverter, near minimum} 2440 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 2100 0 0 {name=MPDL1B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 2130 0 1 {name=l214 lab=p1d}
-C {lab_pin.sym} 2780 2100 0 0 {name=l215 lab=d1b}
-C {lab_pin.sym} 2820 2070 0 1 {name=l216 lab=VDD}
-C {lab_pin.sym} 2820 2100 0 1 {name=l217 lab=VDD}
-T {twice the nMOS width for equal edges} 2840 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MNEN1A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l218 lab=en1_x}
-C {lab_pin.sym} -20 2400 0 0 {name=l219 lab=p1}
-C {lab_pin.sym} 20 2430 0 1 {name=l220 lab=xen1}
-C {lab_pin.sym} 20 2400 0 1 {name=l221 lab=VSS}
-T {closes after the delay, opens at once} 40 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MNEN1B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2370 0 1 {name=l222 lab=xen1}
-C {lab_pin.sym} 380 2400 0 0 {name=l223 lab=p1d}
-C {lab_pin.sym} 420 2430 0 1 {name=l224 lab=VSS}
-C {lab_pin.sym} 420 2400 0 1 {name=l225 lab=VSS}
-T {series nMOS of the NAND} 440 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 2400 0 0 {name=MPEN1A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2430 0 1 {name=l226 lab=en1_x}
-C {lab_pin.sym} 780 2400 0 0 {name=l227 lab=p1}
-C {lab_pin.sym} 820 2370 0 1 {name=l228 lab=VDD}
-C {lab_pin.sym} 820 2400 0 1 {name=l229 lab=VDD}
-T {NAND pull-up, 1 um} 840 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MPEN1B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2430 0 1 {name=l230 lab=en1_x}
-C {lab_pin.sym} 1180 2400 0 0 {name=l231 lab=p1d}
-C {lab_pin.sym} 1220 2370 0 1 {name=l232 lab=VDD}
-C {lab_pin.sym} 1220 2400 0 1 {name=l233 lab=VDD}
-T {NAND pull-up, 1 um} 1240 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2400 0 0 {name=MNED1A L=0.15 W=2 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2370 0 1 {name=l234 lab=en1}
-C {lab_pin.sym} 1580 2400 0 0 {name=l235 lab=en1_x}
-C {lab_pin.sym} 1620 2430 0 1 {name=l236 lab=VSS}
-C {lab_pin.sym} 1620 2400 0 1 {name=l237 lab=VSS}
-T {drives the nMOS gates} 1640 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2400 0 0 {name=MPED1A L=0.15 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2430 0 1 {name=l238 lab=en1}
-C {lab_pin.sym} 1980 2400 0 0 {name=l239 lab=en1_x}
-C {lab_pin.sym} 2020 2370 0 1 {name=l240 lab=VDD}
-C {lab_pin.sym} 2020 2400 0 1 {name=l241 lab=VDD}
-T {twice the nMOS width for equal edges} 2040 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 2400 0 0 {name=MNED1B L=0.15 W=2 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 2370 0 1 {name=l242 lab=en1_n}
-C {lab_pin.sym} 2380 2400 0 0 {name=l243 lab=en1}
-C {lab_pin.sym} 2420 2430 0 1 {name=l244 lab=VSS}
-C {lab_pin.sym} 2420 2400 0 1 {name=l245 lab=VSS}
-T {drives the pMOS gates} 2440 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 2400 0 0 {name=MPED1B L=0.15 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 2430 0 1 {name=l246 lab=en1_n}
-C {lab_pin.sym} 2780 2400 0 0 {name=l247 lab=en1}
-C {lab_pin.sym} 2820 2370 0 1 {name=l248 lab=VDD}
-C {lab_pin.sym} 2820 2400 0 1 {name=l249 lab=VDD}
-T {twice the nMOS width for equal edges} 2840 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2700 0 0 {name=MNPH2A L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2670 0 1 {name=l250 lab=ph2_n}
-C {lab_pin.sym} -20 2700 0 0 {name=l251 lab=ph2}
-C {lab_pin.sym} 20 2730 0 1 {name=l252 lab=VSS}
-C {lab_pin.sym} 20 2700 0 1 {name=l253 lab=VSS}
-T {input buffer} 40 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=MPPH2A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2730 0 1 {name=l254 lab=ph2_n}
-C {lab_pin.sym} 380 2700 0 0 {name=l255 lab=ph2}
-C {lab_pin.sym} 420 2670 0 1 {name=l256 lab=VDD}
-C {lab_pin.sym} 420 2700 0 1 {name=l257 lab=VDD}
-T {twice the nMOS width for equal edges} 440 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2700 0 0 {name=MNPH2B L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2670 0 1 {name=l258 lab=p2}
-C {lab_pin.sym} 780 2700 0 0 {name=l259 lab=ph2_n}
-C {lab_pin.sym} 820 2730 0 1 {name=l260 lab=VSS}
-C {lab_pin.sym} 820 2700 0 1 {name=l261 lab=VSS}
-T {logic inverter, near minimum} 840 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2700 0 0 {name=MPPH2B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2730 0 1 {name=l262 lab=p2}
-C {lab_pin.sym} 1180 2700 0 0 {name=l263 lab=ph2_n}
-C {lab_pin.sym} 1220 2670 0 1 {name=l264 lab=VDD}
-C {lab_pin.sym} 1220 2700 0 1 {name=l265 lab=VDD}
-T {twice the nMOS width for equal edges} 1240 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2700 0 0 {name=MNDL2A L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2670 0 1 {name=l266 lab=d2a}
-C {lab_pin.sym} 1580 2700 0 0 {name=l267 lab=p2}
-C {lab_pin.sym} 1620 2730 0 1 {name=l268 lab=VSS}
-C {lab_pin.sym} 1620 2700 0 1 {name=l269 lab=VSS}
-T {delay: 0.69 R C plus two gates, 3 to 8 ns} 1640 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2700 0 0 {name=MPDL2A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2730 0 1 {name=l270 lab=d2a}
-C {lab_pin.sym} 1980 2700 0 0 {name=l271 lab=p2}
-C {lab_pin.sym} 2020 2670 0 1 {name=l272 lab=VDD}
-C {lab_pin.sym} 2020 2700 0 1 {name=l273 lab=VDD}
-T {twice the nMOS width for equal edges} 2040 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 2700 0 0 {name=RDL2 W=0.35 L=38 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 2670 0 0 {name=l274 lab=d2a}
-C {lab_pin.sym} 2400 2730 0 0 {name=l275 lab=d2b}
-C {lab_pin.sym} 2380 2700 0 0 {name=l276 lab=VSS}
-T {43 kOhm} 2440 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 2700 0 0 {name=CDL2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 2670 0 0 {name=l277 lab=d2b}
-C {lab_pin.sym} 2800 2730 0 0 {name=l278 lab=VSS}
-T {0.13 pF} 2840 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNDL2B L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 1 {name=l279 lab=p2d}
-C {lab_pin.sym} -20 3000 0 0 {name=l280 lab=d2b}
-C {lab_pin.sym} 20 3030 0 1 {name=l281 lab=VSS}
-C {lab_pin.sym} 20 3000 0 1 {name=l282 lab=VSS}
-T {logic inverter, near minimum} 40 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3000 0 0 {name=MPDL2B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3030 0 1 {name=l283 lab=p2d}
-C {lab_pin.sym} 380 3000 0 0 {name=l284 lab=d2b}
-C {lab_pin.sym} 420 2970 0 1 {name=l285 lab=VDD}
-C {lab_pin.sym} 420 3000 0 1 {name=l286 lab=VDD}
-T {twice the nMOS width for equal edges} 440 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MNEN2A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2970 0 1 {name=l287 lab=en2_x}
-C {lab_pin.sym} 780 3000 0 0 {name=l288 lab=p2}
-C {lab_pin.sym} 820 3030 0 1 {name=l289 lab=xen2}
-C {lab_pin.sym} 820 3000 0 1 {name=l290 lab=VSS}
-T {closes after the delay, opens at once} 840 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=MNEN2B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2970 0 1 {name=l291 lab=xen2}
-C {lab_pin.sym} 1180 3000 0 0 {name=l292 lab=p2d}
-C {lab_pin.sym} 1220 3030 0 1 {name=l293 lab=VSS}
-C {lab_pin.sym} 1220 3000 0 1 {name=l294 lab=VSS}
-T {series nMOS of the NAND} 1240 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 3000 0 0 {name=MPEN2A L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 3030 0 1 {name=l295 lab=en2_x}
-C {lab_pin.sym} 1580 3000 0 0 {name=l296 lab=p2}
-C {lab_pin.sym} 1620 2970 0 1 {name=l297 lab=VDD}
-C {lab_pin.sym} 1620 3000 0 1 {name=l298 lab=VDD}
-T {NAND pull-up, 1 um} 1640 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3000 0 0 {name=MPEN2B L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3030 0 1 {name=l299 lab=en2_x}
-C {lab_pin.sym} 1980 3000 0 0 {name=l300 lab=p2d}
-C {lab_pin.sym} 2020 2970 0 1 {name=l301 lab=VDD}
-C {lab_pin.sym} 2020 3000 0 1 {name=l302 lab=VDD}
-T {NAND pull-up, 1 um} 2040 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 3000 0 0 {name=MNED2A L=0.15 W=2 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 2970 0 1 {name=l303 lab=en2}
-C {lab_pin.sym} 2380 3000 0 0 {name=l304 lab=en2_x}
-C {lab_pin.sym} 2420 3030 0 1 {name=l305 lab=VSS}
-C {lab_pin.sym} 2420 3000 0 1 {name=l306 lab=VSS}
-T {drives the nMOS gates} 2440 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 3000 0 0 {name=MPED2A L=0.15 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3030 0 1 {name=l307 lab=en2}
-C {lab_pin.sym} 2780 3000 0 0 {name=l308 lab=en2_x}
-C {lab_pin.sym} 2820 2970 0 1 {name=l309 lab=VDD}
-C {lab_pin.sym} 2820 3000 0 1 {name=l310 lab=VDD}
-T {twice the nMOS width for equal edges} 2840 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3300 0 0 {name=MNED2B L=0.15 W=2 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3270 0 1 {name=l311 lab=en2_n}
-C {lab_pin.sym} -20 3300 0 0 {name=l312 lab=en2}
-C {lab_pin.sym} 20 3330 0 1 {name=l313 lab=VSS}
-C {lab_pin.sym} 20 3300 0 1 {name=l314 lab=VSS}
-T {drives the pMOS gates} 40 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3300 0 0 {name=MPED2B L=0.15 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3330 0 1 {name=l315 lab=en2_n}
-C {lab_pin.sym} 380 3300 0 0 {name=l316 lab=en2}
-C {lab_pin.sym} 420 3270 0 1 {name=l317 lab=VDD}
-C {lab_pin.sym} 420 3300 0 1 {name=l318 lab=VDD}
-T {twice the nMOS width for equal edges} 440 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3300 0 0 {name=MNBPA L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3270 0 1 {name=l319 lab=bp_n}
-C {lab_pin.sym} 780 3300 0 0 {name=l320 lab=bias_pulse}
-C {lab_pin.sym} 820 3330 0 1 {name=l321 lab=VSS}
-C {lab_pin.sym} 820 3300 0 1 {name=l322 lab=VSS}
-T {input buffer} 840 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3300 0 0 {name=MPBPA L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 3330 0 1 {name=l323 lab=bp_n}
-C {lab_pin.sym} 1180 3300 0 0 {name=l324 lab=bias_pulse}
-C {lab_pin.sym} 1220 3270 0 1 {name=l325 lab=VDD}
-C {lab_pin.sym} 1220 3300 0 1 {name=l326 lab=VDD}
-T {twice the nMOS width for equal edges} 1240 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3300 0 0 {name=MNBPB L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 3270 0 1 {name=l327 lab=bp}
-C {lab_pin.sym} 1580 3300 0 0 {name=l328 lab=bp_n}
-C {lab_pin.sym} 1620 3330 0 1 {name=l329 lab=VSS}
-C {lab_pin.sym} 1620 3300 0 1 {name=l330 lab=VSS}
-T {logic inverter, near minimum} 1640 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3300 0 0 {name=MPBPB L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3330 0 1 {name=l331 lab=bp}
-C {lab_pin.sym} 1980 3300 0 0 {name=l332 lab=bp_n}
-C {lab_pin.sym} 2020 3270 0 1 {name=l333 lab=VDD}
-C {lab_pin.sym} 2020 3300 0 1 {name=l334 lab=VDD}
-T {twice the nMOS width for equal edges} 2040 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 3300 0 0 {name=MNBPD1 L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 3270 0 1 {name=l335 lab=q1}
-C {lab_pin.sym} 2380 3300 0 0 {name=l336 lab=bp}
-C {lab_pin.sym} 2420 3330 0 1 {name=l337 lab=VSS}
-C {lab_pin.sym} 2420 3300 0 1 {name=l338 lab=VSS}
-T {pulse delay about 2 ns} 2440 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 3300 0 0 {name=MPBPD1 L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3330 0 1 {name=l339 lab=q1}
-C {lab_pin.sym} 2780 3300 0 0 {name=l340 lab=bp}
-C {lab_pin.sym} 2820 3270 0 1 {name=l341 lab=VDD}
-C {lab_pin.sym} 2820 3300 0 1 {name=l342 lab=VDD}
-T {twice the nMOS width for equal edges} 2840 3340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 3600 0 0 {name=RPD W=0.35 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 3570 0 0 {name=l343 lab=q1}
-C {lab_pin.sym} 0 3630 0 0 {name=l344 lab=q2}
-C {lab_pin.sym} -20 3600 0 0 {name=l345 lab=VSS}
-T {21 kOhm with 0.1 pF} 40 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3600 0 0 {name=CPD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 3570 0 0 {name=l346 lab=q2}
-C {lab_pin.sym} 400 3630 0 0 {name=l347 lab=VSS}
-T {0.1 pF} 440 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3600 0 0 {name=MNBPD2 L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3570 0 1 {name=l348 lab=q3}
-C {lab_pin.sym} 780 3600 0 0 {name=l349 lab=q2}
-C {lab_pin.sym} 820 3630 0 1 {name=l350 lab=VSS}
-C {lab_pin.sym} 820 3600 0 1 {name=l351 lab=VSS}
-T {logic inverter, near minimum} 840 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3600 0 0 {name=MPBPD2 L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 3630 0 1 {name=l352 lab=q3}
-C {lab_pin.sym} 1180 3600 0 0 {name=l353 lab=q2}
-C {lab_pin.sym} 1220 3570 0 1 {name=l354 lab=VDD}
-C {lab_pin.sym} 1220 3600 0 1 {name=l355 lab=VDD}
-T {twice the nMOS width for equal edges} 1240 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3600 0 0 {name=MNBPD3 L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 3570 0 1 {name=l356 lab=q4}
-C {lab_pin.sym} 1580 3600 0 0 {name=l357 lab=q3}
-C {lab_pin.sym} 1620 3630 0 1 {name=l358 lab=VSS}
-C {lab_pin.sym} 1620 3600 0 1 {name=l359 lab=VSS}
-T {logic inverter, near minimum} 1640 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3600 0 0 {name=MPBPD3 L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3630 0 1 {name=l360 lab=q4}
-C {lab_pin.sym} 1980 3600 0 0 {name=l361 lab=q3}
-C {lab_pin.sym} 2020 3570 0 1 {name=l362 lab=VDD}
-C {lab_pin.sym} 2020 3600 0 1 {name=l363 lab=VDD}
-T {twice the nMOS width for equal edges} 2040 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 3600 0 0 {name=MNPLSA L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 3570 0 1 {name=l364 lab=pulse_n}
-C {lab_pin.sym} 2380 3600 0 0 {name=l365 lab=bp}
-C {lab_pin.sym} 2420 3630 0 1 {name=l366 lab=xpls}
-C {lab_pin.sym} 2420 3600 0 1 {name=l367 lab=VSS}
-T {low for t_p after the rising edge} 2440 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 3600 0 0 {name=MNPLSB L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3570 0 1 {name=l368 lab=xpls}
-C {lab_pin.sym} 2780 3600 0 0 {name=l369 lab=q4}
-C {lab_pin.sym} 2820 3630 0 1 {name=l370 lab=VSS}
-C {lab_pin.sym} 2820 3600 0 1 {name=l371 lab=VSS}
-T {series nMOS of the NAND} 2840 3640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 3900 0 0 {name=MPPLSA L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 3930 0 1 {name=l372 lab=pulse_n}
-C {lab_pin.sym} -20 3900 0 0 {name=l373 lab=bp}
-C {lab_pin.sym} 20 3870 0 1 {name=l374 lab=VDD}
-C {lab_pin.sym} 20 3900 0 1 {name=l375 lab=VDD}
-T {NAND pull-up, 1 um} 40 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 3900 0 0 {name=MPPLSB L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 3930 0 1 {name=l376 lab=pulse_n}
-C {lab_pin.sym} 380 3900 0 0 {name=l377 lab=q4}
-C {lab_pin.sym} 420 3870 0 1 {name=l378 lab=VDD}
-C {lab_pin.sym} 420 3900 0 1 {name=l379 lab=VDD}
-T {NAND pull-up, 1 um} 440 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3900 0 0 {name=MNHLD L=0.15 W=0.5 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 3870 0 1 {name=l380 lab=hold_n}
-C {lab_pin.sym} 780 3900 0 0 {name=l381 lab=hold}
-C {lab_pin.sym} 820 3930 0 1 {name=l382 lab=VSS}
-C {lab_pin.sym} 820 3900 0 1 {name=l383 lab=VSS}
-T {logic inverter, near minimum} 840 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3900 0 0 {name=MPHLD L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 3930 0 1 {name=l384 lab=hold_n}
-C {lab_pin.sym} 1180 3900 0 0 {name=l385 lab=hold}
-C {lab_pin.sym} 1220 3870 0 1 {name=l386 lab=VDD}
-C {lab_pin.sym} 1220 3900 0 1 {name=l387 lab=VDD}
-T {twice the nMOS width for equal edges} 1240 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3900 0 0 {name=MNRBEA L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 3870 0 1 {name=l388 lab=rb_en}
-C {lab_pin.sym} 1580 3900 0 0 {name=l389 lab=pulse_n}
-C {lab_pin.sym} 1620 3930 0 1 {name=l390 lab=xrbe}
-C {lab_pin.sym} 1620 3900 0 1 {name=l391 lab=VSS}
-T {R_b switch on for the pulse or in hold} 1640 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 3900 0 0 {name=MNRBEB L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3870 0 1 {name=l392 lab=xrbe}
-C {lab_pin.sym} 1980 3900 0 0 {name=l393 lab=hold_n}
-C {lab_pin.sym} 2020 3930 0 1 {name=l394 lab=VSS}
-C {lab_pin.sym} 2020 3900 0 1 {name=l395 lab=VSS}
-T {series nMOS of the NAND} 2040 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 3900 0 0 {name=MPRBEA L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 3930 0 1 {name=l396 lab=rb_en}
-C {lab_pin.sym} 2380 3900 0 0 {name=l397 lab=pulse_n}
-C {lab_pin.sym} 2420 3870 0 1 {name=l398 lab=VDD}
-C {lab_pin.sym} 2420 3900 0 1 {name=l399 lab=VDD}
-T {NAND pull-up, 1 um} 2440 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 3900 0 0 {name=MPRBEB L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 3930 0 1 {name=l400 lab=rb_en}
-C {lab_pin.sym} 2780 3900 0 0 {name=l401 lab=hold_n}
-C {lab_pin.sym} 2820 3870 0 1 {name=l402 lab=VDD}
-C {lab_pin.sym} 2820 3900 0 1 {name=l403 lab=VDD}
-T {NAND pull-up, 1 um} 2840 3940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4200 0 0 {name=MNPSA L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4170 0 1 {name=l404 lab=pass_n}
-C {lab_pin.sym} -20 4200 0 0 {name=l405 lab=pass}
-C {lab_pin.sym} 20 4230 0 1 {name=l406 lab=VSS}
-C {lab_pin.sym} 20 4200 0 1 {name=l407 lab=VSS}
-T {deadband switch driver} 40 4240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 4200 0 0 {name=MPPSA L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 4230 0 1 {name=l408 lab=pass_n}
-C {lab_pin.sym} 380 4200 0 0 {name=l409 lab=pass}
-C {lab_pin.sym} 420 4170 0 1 {name=l410 lab=VDD}
-C {lab_pin.sym} 420 4200 0 1 {name=l411 lab=VDD}
-T {twice the nMOS width for equal edges} 440 4240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 4200 0 0 {name=MNPSB L=0.15 W=1 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 4170 0 1 {name=l412 lab=pass_on}
-C {lab_pin.sym} 780 4200 0 0 {name=l413 lab=pass_n}
-C {lab_pin.sym} 820 4230 0 1 {name=l414 lab=VSS}
-C {lab_pin.sym} 820 4200 0 1 {name=l415 lab=VSS}
-T {logic inverter, near minimum} 840 4240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 4200 0 0 {name=MPPSB L=0.15 W=2 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 4230 0 1 {name=l416 lab=pass_on}
-C {lab_pin.sym} 1180 4200 0 0 {name=l417 lab=pass_n}
-C {lab_pin.sym} 1220 4170 0 1 {name=l418 lab=VDD}
-C {lab_pin.sym} 1220 4200 0 1 {name=l419 lab=VDD}
-T {twice the nMOS width for equal edges} 1240 4240 0 0 0.15 0.15 {}

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = ["bias", "mirror", "pnp_pair", "preamp_core", "oneshot", "filter"]
+CELLS = ["bias", "mirror", "pnp_pair", "preamp_core", "preamp_drivers", "oneshot", "filter"]
 
 
 @pytest.mark.parametrize("cell", CELLS)

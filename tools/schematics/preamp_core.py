@@ -1,9 +1,9 @@
 """Preamplifier core: input chopper, OTA with capacitive feedback, bias resistor and deadband switches."""
 from sheet import PREAMP, Sheet
 
-PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "S1"), ("in", "S8"), ("in", "ph1"), ("in", "ph2"),
-         ("in", "bias_pulse"), ("in", "hold"), ("in", "pass"), ("io", "ibias"), ("in", "vcm_pre"),
-         ("out", "OUTP_PRE"), ("out", "OUTN_PRE")]
+PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "S1"), ("in", "S8"), ("in", "en1"), ("in", "en1_n"),
+         ("in", "en2"), ("in", "en2_n"), ("in", "rb_en"), ("in", "pass_on"), ("in", "pass_n"),
+         ("io", "ibias"), ("in", "vcm_pre"), ("out", "OUTP_PRE"), ("out", "OUTN_PRE")]
 
 MIRROR_L = 0.5
 CHOPPER = (16, 4, 32, 8)  # nMOS W, nf, pMOS W, nf
@@ -16,20 +16,6 @@ sheet.text(-400, -300, "Cap array, 10 units of 0.5 pF with dummies around. Row 1
 sheet.text(-400, -260, "Cin and Cfb: top plate to the chopper and to the virtual ground respectively.",
            0.25)
 fet, resistor, capacitor = sheet.fet, sheet.resistor, sheet.capacitor
-
-
-def inv(name, a, y, wn=0.5, wp=1.0, nf=1, note="logic inverter, near minimum"):
-    fet("nfet_01v8", "MN" + name, y, a, "VSS", "VSS", wn, 0.15, nf, note)
-    fet("pfet_01v8", "MP" + name, y, a, "VDD", "VDD", wp, 0.15, nf,
-        "twice the nMOS width for equal edges")
-
-
-def nand(name, a, b, y, note):
-    stack = "x" + name.lower()
-    fet("nfet_01v8", "MN" + name + "A", y, a, stack, "VSS", 1.0, 0.15, 1, note)
-    fet("nfet_01v8", "MN" + name + "B", stack, b, "VSS", "VSS", 1.0, 0.15, 1, "series nMOS of the NAND")
-    fet("pfet_01v8", "MP" + name + "A", y, a, "VDD", "VDD", 1.0, 0.15, 1, "NAND pull-up, 1 um")
-    fet("pfet_01v8", "MP" + name + "B", y, b, "VDD", "VDD", 1.0, 0.15, 1, "NAND pull-up, 1 um")
 
 
 def tgate(name, a, b, enable, enable_n, size, models, lengths, note, p_note):
@@ -120,31 +106,5 @@ sheet.wire_load("CWVGP", "vgp", "VSS", "20f", "estimated wire load, removed once
 sheet.wire_load("CWVGN", "vgn", "VSS", "20f", "as CWVGP")
 sheet.wire_load("CWOUTP", "outp", "VSS", "20f", "estimated wire load, removed once extracted")
 sheet.wire_load("CWOUTN", "outn", "VSS", "20f", "as CWOUTP")
-
-# switch drivers with break-before-make
-for k in ("1", "2"):
-    inv("PH%sA" % k, "ph" + k, "ph%s_n" % k, note="input buffer")
-    inv("PH%sB" % k, "ph%s_n" % k, "p" + k)
-    inv("DL%sA" % k, "p" + k, "d%sa" % k, note="delay: 0.69 R C plus two gates, 3 to 8 ns")
-    resistor("RDL" + k, "d%sa" % k, "d%sb" % k, "VSS", 38, "0.35", "43 kOhm")
-    capacitor("CDL" + k, "d%sb" % k, "VSS", 8, 8, note="0.13 pF")
-    inv("DL%sB" % k, "d%sb" % k, "p%sd" % k)
-    nand("EN" + k, "p" + k, "p%sd" % k, "en%s_x" % k, "closes after the delay, opens at once")
-    inv("ED%sA" % k, "en%s_x" % k, "en" + k, 2, 4, 2, note="drives the nMOS gates")
-    inv("ED%sB" % k, "en" + k, "en%s_n" % k, 2, 4, 2, note="drives the pMOS gates")
-
-# pulse former and hold level for R_b
-inv("BPA", "bias_pulse", "bp_n", note="input buffer")
-inv("BPB", "bp_n", "bp")
-inv("BPD1", "bp", "q1", note="pulse delay about 2 ns")
-resistor("RPD", "q1", "q2", "VSS", 18, "0.35", "21 kOhm with 0.1 pF")
-capacitor("CPD", "q2", "VSS", 7, 7, note="0.1 pF")
-inv("BPD2", "q2", "q3")
-inv("BPD3", "q3", "q4")
-nand("PLS", "bp", "q4", "pulse_n", "low for t_p after the rising edge")
-inv("HLD", "hold", "hold_n")
-nand("RBE", "pulse_n", "hold_n", "rb_en", "R_b switch on for the pulse or in hold")
-inv("PSA", "pass", "pass_n", 1, 2, note="deadband switch driver")
-inv("PSB", "pass_n", "pass_on", 1, 2)
 
 sheet.save()
