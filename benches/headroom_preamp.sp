@@ -6,12 +6,14 @@ ve1 e1 0 0.9
 ve8 e8 0 0.9
 rs1 e1 s1 1k
 rs8 e8 s8 1k
-vph1 ph1 0 {vdd}
-vph2 ph2 0 {vdd}
-vbp bias_pulse 0 0
-vhold hold 0 {vdd}
-vpass pass 0 0
-xdrv vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n rb_en pass_on pass_n preamp_drivers
+* switch states as the drivers hold them
+ven1 en1 0 {vdd}
+ven1n en1_n 0 0
+ven2 en2 0 {vdd}
+ven2n en2_n 0 0
+vrben rb_en 0 {vdd}
+vpasson pass_on 0 0
+vpassn pass_n 0 {vdd}
 xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 xrlp outp_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
 xrln outn_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1

@@ -12,12 +12,14 @@ ve1 e1 0 0.9
 ve8 e8 0 0.9
 rs1 e1 s1 3.6k
 rs8 e8 s8 1.3k
-vph1 ph1 0 {p1*vdd}
-vph2 ph2 0 {p2*vdd}
-vbp bias_pulse 0 0
-vhold hold 0 {hd*vdd}
-vpass pass 0 {ps*vdd}
-xdrv vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n rb_en pass_on pass_n preamp_drivers
+* switch states as the drivers hold them
+ven1 en1 0 {p1*vdd}
+ven1n en1_n 0 {(1-p1)*vdd}
+ven2 en2 0 {p2*vdd}
+ven2n en2_n 0 {(1-p2)*vdd}
+vrben rb_en 0 {hd*vdd}
+vpasson pass_on 0 {ps*vdd}
+vpassn pass_n 0 {(1-ps)*vdd}
 xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 * filter input: 250 kOhm of res_high_po to its virtual ground at 0.6 V, plus 0.3 pF
 xrlp outp_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
