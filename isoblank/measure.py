@@ -72,3 +72,23 @@ def worst_abs(values):
     if not values:
         raise ValueError("nothing to pick from")
     return max(values, key=abs)
+
+
+def factor_fit_error_k(factors):
+    """Error after the two-point fit that a gain factor's drift alone leaves on a PTAT output.
+
+    factors maps each temperature in C to the block's gain factor (its closed-loop gain over the
+    ideal one, say). The result is the entry of larger magnitude at 27 and 85 C, with its sign.
+    """
+    for temp in FIT_TEMPS_C + CHECK_TEMPS_C:
+        if temp not in factors:
+            raise ValueError(f"no factor at {temp:g} C")
+        if not math.isfinite(factors[temp]) or factors[temp] <= 0:
+            raise ValueError(f"factor at {temp:g} C is not a positive number")
+    outputs = {temp: factors[temp] * (temp + 273.15) for temp in FIT_TEMPS_C + CHECK_TEMPS_C}
+    return worst_abs(two_point_errors_k(outputs).values())
+
+
+def temperature_tag(temp_c):
+    """The suffix that benches give a figure at a temperature: m40, 27, 85, 125."""
+    return f"{'m' if temp_c < 0 else ''}{abs(temp_c):.0f}"

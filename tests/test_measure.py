@@ -63,3 +63,36 @@ def test_parse_figures_reads_ngspice_prints():
 def test_parse_figures_fails_on_missing_or_garbled(text):
     with pytest.raises(ValueError):
         measure.parse_figures(text, ["vout_mv", "gain_error_pct"])
+
+
+def test_straight_factor_drift_leaves_a_bow():
+    # a gain falling 1% from -40 to 125 C on a PTAT output: s (T - T1)(T2 - T)/T at 27 C
+    s = -0.01 / 165
+    factors = {t: 1 + s * (t + 40) for t in (-40.0, 27.0, 85.0, 125.0)}
+    error = measure.factor_fit_error_k(factors)
+    expected_27 = -s * (27 + 40) * (125 - 27) * (27 + 273.15) / 300.15
+    expected_85 = -s * (85 + 40) * (125 - 85)
+    assert abs(expected_27) > abs(expected_85) * 1.05
+    assert error == pytest.approx(expected_27, rel=0.03)
+    assert error > 0.3
+
+
+def test_flat_factor_leaves_nothing_and_sign_follows_the_drift():
+    flat = {t: 1.07 for t in (-40.0, 27.0, 85.0, 125.0)}
+    assert abs(measure.factor_fit_error_k(flat)) < 1e-9
+    rising = {t: 1 + 1e-4 * (t + 40) for t in (-40.0, 27.0, 85.0, 125.0)}
+    falling = {t: 1 - 1e-4 * (t + 40) for t in (-40.0, 27.0, 85.0, 125.0)}
+    assert measure.factor_fit_error_k(rising) < 0 < measure.factor_fit_error_k(falling)
+
+
+def test_factor_fit_refuses_missing_or_garbled():
+    with pytest.raises(ValueError):
+        measure.factor_fit_error_k({-40.0: 1.0, 27.0: 1.0, 125.0: 1.0})
+    with pytest.raises(ValueError):
+        measure.factor_fit_error_k({-40.0: 1.0, 27.0: -1.0, 85.0: 1.0, 125.0: 1.0})
+    with pytest.raises(ValueError):
+        measure.factor_fit_error_k({-40.0: 1.0, 27.0: math.inf, 85.0: 1.0, 125.0: 1.0})
+
+
+def test_temperature_tags():
+    assert [measure.temperature_tag(t) for t in (-40.0, 27.0, 85.0, 125.0)] == ["m40", "27", "85", "125"]
