@@ -4,9 +4,9 @@ preamp_core differential and common-mode loops in the normal, gap and hold state
 * the OTA's gain from its inputs (current injected there) times the feedback network's
 * return from its outputs (current injected there). The common-mode loop gain is G/(1-G),
 * where G is the closed-loop response of the output common mode to vcm_pre.
-.subckt loopfix vdd p1=0 p2=0 hd=0 ps=0 ig=0 io=0 ic=0
+.subckt loopfix vdd p1=0 p2=0 hd=0 ps=0 ig=0 io=0 ic=0 level=0
 ibias ibias 0 10u
-vcm vcm_pre 0 0.45 ac {ic}
+vcm vcm_pre 0 {vdd/4} ac {ic}
 * emitters at 0.9 V; source resistance is the emitter's re plus 1 kOhm of wiring
 ve1 e1 0 0.9
 ve8 e8 0 0.9
@@ -21,15 +21,22 @@ vrben rb_en 0 {hd*vdd}
 vpasson pass_on 0 {ps*vdd}
 vpassn pass_n 0 {(1-ps)*vdd}
 xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
-* filter input: 250 kOhm of res_high_po to its virtual ground at 0.6 V, plus 0.3 pF
-xrlp outp_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
-xrln outn_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
-vfload fload 0 0.6
-clp outp_pre 0 0.3p
-cln outn_pre 0 0.3p
+* the filter's input network as its next stage: demodulator switch, R1, C3 and R4 to the filter's
+* virtual ground at VDD/3 (keep the sizes equal to cells/filter.sch)
+xmsp outp_pre vdd dp 0 sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmsn outn_pre vdd dn 0 sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr1p dp yp 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=64.51 mult=1 m=1
+xr1n dn yn 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=64.51 mult=1 m=1
+xc3 yp yn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=15 m=15
+xr4p yp fload 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=87.0 mult=1 m=1
+xr4n yn fload 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=87.0 mult=1 m=1
+vfload fload 0 {vdd/3}
 * DC paths that keep the hold-state operating point in every state, open above 100 Hz
-lbp xdut.vgp xdut.outn 1e9
-lbn xdut.vgn xdut.outp 1e9
+* with the outputs level apart, as at the end of a half period
+lbp xdut.vgp lbp_end 1e9
+vlbp lbp_end xdut.outn {level/2}
+lbn xdut.vgn lbn_end 1e9
+vlbn lbn_end xdut.outp {-level/2}
 ltp xdut.cinp e1 1e9
 ltn xdut.cinn e1 1e9
 igp 0 xdut.vgp dc 0 ac {ig}
@@ -41,9 +48,10 @@ ion 0 xdut.outn dc 0 ac {-io}
 .ends
 
 vdd vdd 0 {vdd}
-* normal: one phase on, R_b open, deadband switch on
-xng vdd loopfix p1=1 ps=1 ig=1
-xno vdd loopfix p1=1 ps=1 io=1
+* normal: one phase on, R_b open, deadband switch on, outputs level apart in the loop below
+.param level=0
+xng vdd loopfix p1=1 ps=1 ig=1 level={level}
+xno vdd loopfix p1=1 ps=1 io=1 level={level}
 xnc vdd loopfix p1=1 ps=1 ic=1
 * gap: both phases off, deadband switch off
 xgg vdd loopfix ig=1
@@ -55,6 +63,17 @@ xho vdd loopfix p1=1 p2=1 hd=1 io=1
 xhc vdd loopfix p1=1 p2=1 hd=1 ic=1
 
 .control
+* the gain-factor loop's vectors live in the const plot, which every analysis can read
+let temps = vector(4)
+let temps[0] = -40
+let temps[1] = 27
+let temps[2] = 85
+let temps[3] = 125
+let factors = vector(4)
+let k = 0
+let tk = 0
+let lk = 0
+let apart = 0
 save xng.xdut.vgp xng.xdut.vgn xng.xdut.outp xng.xdut.outn xno.xdut.vgp xno.xdut.vgn xno.xdut.outp xno.xdut.outn xnc.xdut.outp xnc.xdut.outn
 save xgg.xdut.vgp xgg.xdut.vgn xgg.xdut.outp xgg.xdut.outn xgo.xdut.vgp xgo.xdut.vgn xgo.xdut.outp xgo.xdut.outn xgc.xdut.outp xgc.xdut.outn
 save xhg.xdut.vgp xhg.xdut.vgn xhg.xdut.outp xhg.xdut.outn xho.xdut.vgp xho.xdut.vgn xho.xdut.outp xho.xdut.outn xhc.xdut.outp xhc.xdut.outn
@@ -137,5 +156,32 @@ echo "beta_normal = $&beta_n"
 echo "gbw_mhz = $&gbw_mhz"
 echo "tau_ns = $&tau_ns"
 echo "gain_db = $&gain_db"
+
+* Closed-loop gain factor 1/(1 + 1/T) at 100 Hz at four temperatures, with the outputs apart by
+* the chopped amplitude 4 x 1.012 (kT/q) ln 8 that they carry there
+let k = 0
+while k < 4
+  let tk = temps[k]
+  let lk = 4 * 1.012 * 8.617333e-5 * (tk + 273.15) * ln(8)
+  alterparam level = $&lk
+  reset
+  option temp = $&tk
+  op
+  let apart = v(xng.xdut.outp) - v(xng.xdut.outn)
+  ac lin 1 100 100
+  let fwd = (v(xng.xdut.outp) - v(xng.xdut.outn)) / (v(xng.xdut.vgp) - v(xng.xdut.vgn))
+  let loop = mag(fwd * (v(xno.xdut.vgp) - v(xno.xdut.vgn)) / (v(xno.xdut.outp) - v(xno.xdut.outn)))
+  let factors[k] = 1 / (1 + 1 / loop)
+  echo "temp $&tk level $&lk outputs apart $&apart loop gain $&loop"
+  let k = k + 1
+end
+let f0 = factors[0]
+let f1 = factors[1]
+let f2 = factors[2]
+let f3 = factors[3]
+echo "preamp_loop_m40 = $&f0"
+echo "preamp_loop_27 = $&f1"
+echo "preamp_loop_85 = $&f2"
+echo "preamp_loop_125 = $&f3"
 .endc
 .end
