@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist schematics rtl test channel signoff headroom clean
+.PHONY: all netlist schematics rtl layout layout_plot test channel signoff headroom clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -30,6 +30,22 @@ rtl: build/rtl/timing.vvp
 build/rtl/timing.vvp: rtl/timing.sv rtl/timing_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s timing_cosim rtl/timing.sv rtl/timing_cosim.sv
+
+# Magic exits 0 even when the script fails, so the GDS is removed first and looked for after.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/preamp_core.gds
+
+build/layout/preamp_core.gds: layout/preamp_core.tcl build/cells/preamp_core.spice
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp_core.tcl \
+	  > preamp_core.log 2>&1 < /dev/null || true
+	@test -f $@ || { grep -i error build/layout/preamp_core.log; echo "no $@"; exit 1; }
+
+layout_plot: doc/preamp_core_klayout.png
+
+doc/preamp_core_klayout.png: layout/plot_preamp_core.py build/layout/preamp_core.gds
+	klayout -zz -r layout/plot_preamp_core.py -rd gds=build/layout/preamp_core.gds -rd png=$@
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -332,83 +332,229 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CFBN model=cap_mim_m3_1 W=1
 C {lab_pin.sym} 400 1470 0 0 {name=l141 lab=vgn}
 C {lab_pin.sym} 400 1530 0 0 {name=l142 lab=outp}
 T {as CFBP} 440 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=RBP W=0.35 L=674 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1470 0 0 {name=l143 lab=vgp}
-C {lab_pin.sym} 800 1530 0 0 {name=l144 lab=rbp}
-C {lab_pin.sym} 780 1500 0 0 {name=l145 lab=VSS}
-T {R_b 750 kOhm: 12 fF at each end, R_b C_p about 9 ns} 840 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1500 0 0 {name=RBN W=0.35 L=674 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 1470 0 0 {name=l146 lab=vgn}
-C {lab_pin.sym} 1200 1530 0 0 {name=l147 lab=rbn}
-C {lab_pin.sym} 1180 1500 0 0 {name=l148 lab=VSS}
-T {as RBP} 1240 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MNRBP L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CDUM1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 0 {name=l143 lab=VSS}
+C {lab_pin.sym} 800 1530 0 0 {name=l144 lab=VSS}
+T {dummy of the ring around the array, both plates on VSS} 840 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CDUM2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 0 {name=l145 lab=VSS}
+C {lab_pin.sym} 1200 1530 0 0 {name=l146 lab=VSS}
+T {dummy} 1240 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1500 0 0 {name=CDUM3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1470 0 0 {name=l147 lab=VSS}
+C {lab_pin.sym} 1600 1530 0 0 {name=l148 lab=VSS}
+T {dummy} 1640 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=CDUM4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 2000 1530 0 0 {name=l150 lab=VSS}
+T {dummy} 2040 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1500 0 0 {name=CDUM5 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1470 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 2400 1530 0 0 {name=l152 lab=VSS}
+T {dummy} 2440 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1500 0 0 {name=CDUM6 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1470 0 0 {name=l153 lab=VSS}
+C {lab_pin.sym} 2800 1530 0 0 {name=l154 lab=VSS}
+T {dummy} 2840 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CDUM7 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 0 1830 0 0 {name=l156 lab=VSS}
+T {dummy} 40 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CDUM8 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 400 1830 0 0 {name=l158 lab=VSS}
+T {dummy} 440 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1800 0 0 {name=CDUM9 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 800 1830 0 0 {name=l160 lab=VSS}
+T {dummy} 840 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=CDUM10 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=VSS}
+T {dummy} 1240 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1800 0 0 {name=CDUM11 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1770 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 1600 1830 0 0 {name=l164 lab=VSS}
+T {dummy} 1640 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1800 0 0 {name=CDUM12 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1770 0 0 {name=l165 lab=VSS}
+C {lab_pin.sym} 2000 1830 0 0 {name=l166 lab=VSS}
+T {dummy} 2040 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1800 0 0 {name=CDUM13 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 2400 1830 0 0 {name=l168 lab=VSS}
+T {dummy} 2440 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1800 0 0 {name=CDUM14 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1770 0 0 {name=l169 lab=VSS}
+C {lab_pin.sym} 2800 1830 0 0 {name=l170 lab=VSS}
+T {dummy} 2840 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CDUM15 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 0 2130 0 0 {name=l172 lab=VSS}
+T {dummy} 40 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2100 0 0 {name=CDUM16 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 400 2130 0 0 {name=l174 lab=VSS}
+T {dummy} 440 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=CDUM17 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} 800 2130 0 0 {name=l176 lab=VSS}
+T {dummy} 840 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 0 {name=CDUM18 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 1200 2130 0 0 {name=l178 lab=VSS}
+T {dummy} 1240 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2100 0 0 {name=RBP1 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2070 0 0 {name=l179 lab=vgp}
+C {lab_pin.sym} 1600 2130 0 0 {name=l180 lab=rbp_1}
+C {lab_pin.sym} 1580 2100 0 0 {name=l181 lab=VSS}
+T {R_b 750 kOhm: 12 fF at each end, R_b C_p about 9 ns} 1640 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2100 0 0 {name=RBP2 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2070 0 0 {name=l182 lab=rbp_1}
+C {lab_pin.sym} 2000 2130 0 0 {name=l183 lab=rbp_2}
+C {lab_pin.sym} 1980 2100 0 0 {name=l184 lab=VSS}
+T {ten series segments as drawn, so the bank is as tall as the cap array} 2040 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 2100 0 0 {name=RBP3 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2070 0 0 {name=l185 lab=rbp_2}
+C {lab_pin.sym} 2400 2130 0 0 {name=l186 lab=rbp_3}
+C {lab_pin.sym} 2380 2100 0 0 {name=l187 lab=VSS}
+T {R_b segment} 2440 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2100 0 0 {name=RBP4 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2070 0 0 {name=l188 lab=rbp_3}
+C {lab_pin.sym} 2800 2130 0 0 {name=l189 lab=rbp_4}
+C {lab_pin.sym} 2780 2100 0 0 {name=l190 lab=VSS}
+T {R_b segment} 2840 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RBP5 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2370 0 0 {name=l191 lab=rbp_4}
+C {lab_pin.sym} 0 2430 0 0 {name=l192 lab=rbp_5}
+C {lab_pin.sym} -20 2400 0 0 {name=l193 lab=VSS}
+T {R_b segment} 40 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2400 0 0 {name=RBP6 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2370 0 0 {name=l194 lab=rbp_5}
+C {lab_pin.sym} 400 2430 0 0 {name=l195 lab=rbp_6}
+C {lab_pin.sym} 380 2400 0 0 {name=l196 lab=VSS}
+T {R_b segment} 440 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2400 0 0 {name=RBP7 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2370 0 0 {name=l197 lab=rbp_6}
+C {lab_pin.sym} 800 2430 0 0 {name=l198 lab=rbp_7}
+C {lab_pin.sym} 780 2400 0 0 {name=l199 lab=VSS}
+T {R_b segment} 840 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=RBP8 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2370 0 0 {name=l200 lab=rbp_7}
+C {lab_pin.sym} 1200 2430 0 0 {name=l201 lab=rbp_8}
+C {lab_pin.sym} 1180 2400 0 0 {name=l202 lab=VSS}
+T {R_b segment} 1240 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2400 0 0 {name=RBP9 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2370 0 0 {name=l203 lab=rbp_8}
+C {lab_pin.sym} 1600 2430 0 0 {name=l204 lab=rbp_9}
+C {lab_pin.sym} 1580 2400 0 0 {name=l205 lab=VSS}
+T {R_b segment} 1640 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2400 0 0 {name=RBP10 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2370 0 0 {name=l206 lab=rbp_9}
+C {lab_pin.sym} 2000 2430 0 0 {name=l207 lab=rbp}
+C {lab_pin.sym} 1980 2400 0 0 {name=l208 lab=VSS}
+T {R_b segment} 2040 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 2400 0 0 {name=RBN1 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2370 0 0 {name=l209 lab=vgn}
+C {lab_pin.sym} 2400 2430 0 0 {name=l210 lab=rbn_1}
+C {lab_pin.sym} 2380 2400 0 0 {name=l211 lab=VSS}
+T {as RBP1} 2440 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2400 0 0 {name=RBN2 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2370 0 0 {name=l212 lab=rbn_1}
+C {lab_pin.sym} 2800 2430 0 0 {name=l213 lab=rbn_2}
+C {lab_pin.sym} 2780 2400 0 0 {name=l214 lab=VSS}
+T {R_b segment} 2840 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=RBN3 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2670 0 0 {name=l215 lab=rbn_2}
+C {lab_pin.sym} 0 2730 0 0 {name=l216 lab=rbn_3}
+C {lab_pin.sym} -20 2700 0 0 {name=l217 lab=VSS}
+T {R_b segment} 40 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2700 0 0 {name=RBN4 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2670 0 0 {name=l218 lab=rbn_3}
+C {lab_pin.sym} 400 2730 0 0 {name=l219 lab=rbn_4}
+C {lab_pin.sym} 380 2700 0 0 {name=l220 lab=VSS}
+T {R_b segment} 440 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 800 2700 0 0 {name=RBN5 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2670 0 0 {name=l221 lab=rbn_4}
+C {lab_pin.sym} 800 2730 0 0 {name=l222 lab=rbn_5}
+C {lab_pin.sym} 780 2700 0 0 {name=l223 lab=VSS}
+T {R_b segment} 840 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 2700 0 0 {name=RBN6 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2670 0 0 {name=l224 lab=rbn_5}
+C {lab_pin.sym} 1200 2730 0 0 {name=l225 lab=rbn_6}
+C {lab_pin.sym} 1180 2700 0 0 {name=l226 lab=VSS}
+T {R_b segment} 1240 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2700 0 0 {name=RBN7 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2670 0 0 {name=l227 lab=rbn_6}
+C {lab_pin.sym} 1600 2730 0 0 {name=l228 lab=rbn_7}
+C {lab_pin.sym} 1580 2700 0 0 {name=l229 lab=VSS}
+T {R_b segment} 1640 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2700 0 0 {name=RBN8 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2670 0 0 {name=l230 lab=rbn_7}
+C {lab_pin.sym} 2000 2730 0 0 {name=l231 lab=rbn_8}
+C {lab_pin.sym} 1980 2700 0 0 {name=l232 lab=VSS}
+T {R_b segment} 2040 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 2700 0 0 {name=RBN9 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2670 0 0 {name=l233 lab=rbn_8}
+C {lab_pin.sym} 2400 2730 0 0 {name=l234 lab=rbn_9}
+C {lab_pin.sym} 2380 2700 0 0 {name=l235 lab=VSS}
+T {R_b segment} 2440 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2700 0 0 {name=RBN10 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2670 0 0 {name=l236 lab=rbn_9}
+C {lab_pin.sym} 2800 2730 0 0 {name=l237 lab=rbn}
+C {lab_pin.sym} 2780 2700 0 0 {name=l238 lab=VSS}
+T {R_b segment} 2840 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNRBP L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l149 lab=outn}
-C {lab_pin.sym} 1580 1500 0 0 {name=l150 lab=rb_en}
-C {lab_pin.sym} 1620 1530 0 1 {name=l151 lab=rbp}
-C {lab_pin.sym} 1620 1500 0 1 {name=l152 lab=VSS}
-T {minimum nMOS on the output side, least junction at the switched end} 1640 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 1500 0 0 {name=MNRBN L=0.15 W=0.42 nf=1 mult=1
+C {lab_pin.sym} 20 2970 0 1 {name=l239 lab=outn}
+C {lab_pin.sym} -20 3000 0 0 {name=l240 lab=rb_en}
+C {lab_pin.sym} 20 3030 0 1 {name=l241 lab=rbp}
+C {lab_pin.sym} 20 3000 0 1 {name=l242 lab=VSS}
+T {minimum nMOS on the output side, least junction at the switched end} 40 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3000 0 0 {name=MNRBN L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1470 0 1 {name=l153 lab=outp}
-C {lab_pin.sym} 1980 1500 0 0 {name=l154 lab=rb_en}
-C {lab_pin.sym} 2020 1530 0 1 {name=l155 lab=rbn}
-C {lab_pin.sym} 2020 1500 0 1 {name=l156 lab=VSS}
-T {as MNRBP} 2040 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MNDBP L=0.15 W=2 nf=1 mult=1
+C {lab_pin.sym} 420 2970 0 1 {name=l243 lab=outp}
+C {lab_pin.sym} 380 3000 0 0 {name=l244 lab=rb_en}
+C {lab_pin.sym} 420 3030 0 1 {name=l245 lab=rbn}
+C {lab_pin.sym} 420 3000 0 1 {name=l246 lab=VSS}
+T {as MNRBP} 440 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MNDBP L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 1 {name=l157 lab=outp}
-C {lab_pin.sym} 2380 1500 0 0 {name=l158 lab=pass_on}
-C {lab_pin.sym} 2420 1530 0 1 {name=l159 lab=OUTP_PRE}
-C {lab_pin.sym} 2420 1500 0 1 {name=l160 lab=VSS}
-T {deadband switch, R_on of a few hundred Ohm against the filter's 74 kOhm input} 2440 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1500 0 0 {name=MPDBP L=0.15 W=4 nf=1 mult=1
+C {lab_pin.sym} 820 2970 0 1 {name=l247 lab=outp}
+C {lab_pin.sym} 780 3000 0 0 {name=l248 lab=pass_on}
+C {lab_pin.sym} 820 3030 0 1 {name=l249 lab=OUTP_PRE}
+C {lab_pin.sym} 820 3000 0 1 {name=l250 lab=VSS}
+T {deadband switch, R_on of a few hundred Ohm against the filter's 74 kOhm input} 840 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MPDBP L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1530 0 1 {name=l161 lab=outp}
-C {lab_pin.sym} 2780 1500 0 0 {name=l162 lab=pass_n}
-C {lab_pin.sym} 2820 1470 0 1 {name=l163 lab=OUTP_PRE}
-C {lab_pin.sym} 2820 1500 0 1 {name=l164 lab=VDD}
-T {pMOS half of the gate, twice the nMOS width} 2840 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNDBN L=0.15 W=2 nf=1 mult=1
+C {lab_pin.sym} 1220 3030 0 1 {name=l251 lab=outp}
+C {lab_pin.sym} 1180 3000 0 0 {name=l252 lab=pass_n}
+C {lab_pin.sym} 1220 2970 0 1 {name=l253 lab=OUTP_PRE}
+C {lab_pin.sym} 1220 3000 0 1 {name=l254 lab=VDD}
+T {pMOS half of the gate, twice the nMOS width} 1240 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=MNDBN L=0.15 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l165 lab=outn}
-C {lab_pin.sym} -20 1800 0 0 {name=l166 lab=pass_on}
-C {lab_pin.sym} 20 1830 0 1 {name=l167 lab=OUTN_PRE}
-C {lab_pin.sym} 20 1800 0 1 {name=l168 lab=VSS}
-T {as MNDBP} 40 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MPDBN L=0.15 W=4 nf=1 mult=1
+C {lab_pin.sym} 1620 2970 0 1 {name=l255 lab=outn}
+C {lab_pin.sym} 1580 3000 0 0 {name=l256 lab=pass_on}
+C {lab_pin.sym} 1620 3030 0 1 {name=l257 lab=OUTN_PRE}
+C {lab_pin.sym} 1620 3000 0 1 {name=l258 lab=VSS}
+T {as MNDBP} 1640 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3000 0 0 {name=MPDBN L=0.15 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1830 0 1 {name=l169 lab=outn}
-C {lab_pin.sym} 380 1800 0 0 {name=l170 lab=pass_n}
-C {lab_pin.sym} 420 1770 0 1 {name=l171 lab=OUTN_PRE}
-C {lab_pin.sym} 420 1800 0 1 {name=l172 lab=VDD}
-T {as MPDBP} 440 1840 0 0 0.15 0.15 {}
-C {capa.sym} 800 1800 0 0 {name=CWVGP m=1 value=20f}
-C {lab_pin.sym} 800 1770 0 0 {name=l173 lab=vgp}
-C {lab_pin.sym} 800 1830 0 0 {name=l174 lab=VSS}
-T {estimated wire load, removed once extracted} 840 1840 0 0 0.15 0.15 {}
-C {capa.sym} 1200 1800 0 0 {name=CWVGN m=1 value=20f}
-C {lab_pin.sym} 1200 1770 0 0 {name=l175 lab=vgn}
-C {lab_pin.sym} 1200 1830 0 0 {name=l176 lab=VSS}
-T {as CWVGP} 1240 1840 0 0 0.15 0.15 {}
-C {capa.sym} 1600 1800 0 0 {name=CWOUTP m=1 value=20f}
-C {lab_pin.sym} 1600 1770 0 0 {name=l177 lab=outp}
-C {lab_pin.sym} 1600 1830 0 0 {name=l178 lab=VSS}
-T {estimated wire load, removed once extracted} 1640 1840 0 0 0.15 0.15 {}
-C {capa.sym} 2000 1800 0 0 {name=CWOUTN m=1 value=20f}
-C {lab_pin.sym} 2000 1770 0 0 {name=l179 lab=outn}
-C {lab_pin.sym} 2000 1830 0 0 {name=l180 lab=VSS}
-T {as CWOUTP} 2040 1840 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2020 3030 0 1 {name=l259 lab=outn}
+C {lab_pin.sym} 1980 3000 0 0 {name=l260 lab=pass_n}
+C {lab_pin.sym} 2020 2970 0 1 {name=l261 lab=OUTN_PRE}
+C {lab_pin.sym} 2020 3000 0 1 {name=l262 lab=VDD}
+T {as MPDBP} 2040 3040 0 0 0.15 0.15 {}

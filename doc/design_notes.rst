@@ -146,6 +146,68 @@ Double clock edges in the co-simulation
    bridges have one threshold (0.8 V), and hold now ends 48.5 us after the reset is released in every
    run.
 
+Layout of the preamplifier core
+-------------------------------
+
+The core is drawn by ``layout/preamp_core.tcl`` from the kit's Magic generators (``make layout``).
+The capacitor array sits on top, with the two R_b banks of ten 67.4 um segments beside it and the
+Miller capacitors and nulling resistors at the ends. Below it are two rows of transistors, the pMOS
+of the OTA with the input pair in the middle, and the nMOS of the OTA with the chopper and the
+switches. The input pair is one run of 24 fingers on a shared diffusion in the order A B B A,
+so the two devices share their centroid. Each row sends m3 lines up to a channel of m4 buses above
+it, the array and the resistors come down to the upper channel on m5, and m3 risers at both ends
+join the two channels. ``make layout_plot`` draws ``doc/preamp_core_klayout.png`` with KLayout.
+
+Straps half a micron low
+   The finger width came out of Tcl as the integer 5 (150 / 30), so ``$wf / 2`` gave 2 instead of
+   2.5, and every strap and gate via of a device with 5 um fingers sat 0.5 um low. DRC found 156 m1
+   spacing errors and LVS shorted nets. The finger width is now a floating-point number.
+
+Gate pads under the m1 area rule
+   The generator puts a contact pad at both ends of each gate. Where only one row was strapped,
+   the other row's pads of the 0.15 and 0.35 um devices were 0.07 um2 of lone m1, under the
+   0.083 um2 minimum. Both rows are strapped on those devices.
+
+Tracks too close to a MIM capacitor
+   Magic's rules want 1.34 um between capm and unrelated m3 (capm.11), which the KLayout deck does
+   not check. A unit's capm lies 0.2 um inside its plate on the left and 1.66 um on the right, so the
+   tracks are now off centre in 5.3 um gaps.
+
+Coupling across the first stage
+   The first extraction gave a feedback factor of 0.148 against 0.182 on the schematic, and a
+   closed-loop time constant of 8.56 ns at tt. Neighbouring risers and buses coupled vgp to x1p
+   (8.6 fF, multiplied by the first stage's gain), to outp and to vgn (34 fF). The risers are 1.2 um
+   apart and ordered so that no virtual ground has an OTA node beside it, and supply buses sit
+   between vgp and vgn and between the stages. That gave 0.159 and 7.91 ns.
+
+MIM overlap counted twice
+   Magic adds the m4 over m3 overlap inside each MIM unit, about 20 fF per 0.5 pF unit, as wiring
+   capacitance (92 fF from cinp to vgp for the four Cin units), although the capacitor's own top
+   plate screens it. It raises Cin and Cfb in the same ratio, so the gain moves by only 0.3%, and it
+   is left in the extracted netlist.
+
+The figures below come from ``signoff run signoff/preamp_core.toml`` on the extracted layout
+(capacitance only), and the schematic's column from ``signoff sim signoff/preamp_core.toml
+loop_preamp --corner tt --schematic``. The run passed DRC (KLayout's deck and Magic's full rules),
+LVS, and the planted fault ``cin_unit_wrong_side``, which LVS refused.
+
+======================================  ==========  =========  =========  ==========
+figure                                  schematic   tt         ss_cold    ff_hot
+======================================  ==========  =========  =========  ==========
+area (preamp_core.area_um2)                         35248 um2
+wiring capacitance (.wiring_fF)                     1672 fF
+phase margin, worst state               81.0 deg    81.5 deg   84.8 deg   78.5 deg
+common-mode phase margin                65.9 deg    55.8 deg   61.2 deg   51.1 deg
+feedback factor, normal state           0.182       0.159      0.163      0.157
+closed-loop time constant               6.54 ns     7.91 ns    7.65 ns    8.21 ns
+open-loop gain                          63.2 dB     63.2 dB    64.2 dB    60.6 dB
+======================================  ==========  =========  =========  ==========
+
+The stray capacitance at R_b's switched end (rbp, rbn) is 22 fF in the layout, against the 12 fF
+that the sizing of R_b assumed, because the switch sits in the lower row far from its bank. It
+sets the gain factor x of the bias pulse, so a later cut should place the switches beside the
+banks.
+
 Open rows
 ---------
 

@@ -86,10 +86,25 @@ for i in range(1, 5):
     capacitor("CINN%d" % i, "cinn", "vgn", CAP_UNIT, CAP_UNIT, note="Cin unit, one of four per side")
 capacitor("CFBP", "vgp", "outn", CAP_UNIT, CAP_UNIT, note="Cfb, top plate on the virtual ground")
 capacitor("CFBN", "vgn", "outp", CAP_UNIT, CAP_UNIT, note="as CFBP")
+for i in range(1, 19):
+    capacitor("CDUM%d" % i, "VSS", "VSS", CAP_UNIT, CAP_UNIT,
+              note="dummy of the ring around the array, both plates on VSS" if i == 1 else "dummy")
 
 # bias resistor, switch on the output side
-resistor("RBP", "vgp", "rbp", "VSS", 674, "0.35", "R_b 750 kOhm: 12 fF at each end, R_b C_p about 9 ns")
-resistor("RBN", "vgn", "rbn", "VSS", 674, "0.35", "as RBP")
+RB_LENGTH = 674
+RB_SEGMENTS = 10
+for side in "PN":
+    ends = ["vg" + side.lower()] + ["rb%s_%d" % (side.lower(), i) for i in range(1, RB_SEGMENTS)]
+    ends.append("rb" + side.lower())
+    for i in range(RB_SEGMENTS):
+        if i == 0:
+            note = "R_b 750 kOhm: 12 fF at each end, R_b C_p about 9 ns" if side == "P" else "as RBP1"
+        elif i == 1 and side == "P":
+            note = "ten series segments as drawn, so the bank is as tall as the cap array"
+        else:
+            note = "R_b segment"
+        resistor("RB%s%d" % (side, i + 1), ends[i], ends[i + 1], "VSS", RB_LENGTH / RB_SEGMENTS,
+                 "0.35", note)
 fet("nfet_01v8", "MNRBP", "outn", "rb_en", "rbp", "VSS", 0.42, 0.15, 1,
     "minimum nMOS on the output side, least junction at the switched end")
 fet("nfet_01v8", "MNRBN", "outp", "rb_en", "rbn", "VSS", 0.42, 0.15, 1, "as MNRBP")
@@ -101,10 +116,7 @@ tgate("DBP", "outp", "OUTP_PRE", "pass_on", "pass_n", (2, 1, 4, 1), STANDARD, (0
 tgate("DBN", "outn", "OUTN_PRE", "pass_on", "pass_n", (2, 1, 4, 1), STANDARD, (0.15, 0.15),
       "as MNDBP", "as MPDBP")
 
-# Ideal capacitors stand in for the wire load until the layout is extracted.
-sheet.wire_load("CWVGP", "vgp", "VSS", "20f", "estimated wire load, removed once extracted")
-sheet.wire_load("CWVGN", "vgn", "VSS", "20f", "as CWVGP")
-sheet.wire_load("CWOUTP", "outp", "VSS", "20f", "estimated wire load, removed once extracted")
-sheet.wire_load("CWOUTN", "outn", "VSS", "20f", "as CWOUTP")
+# The estimated wire loads (20 fF on vgp, vgn, outp and outn) are gone: ideal capacitors fail LVS,
+# and the extracted layout carries the real wiring.
 
 sheet.save()

@@ -27,7 +27,8 @@ enters after the input chopper demodulates to odd multiples of 105 kHz, where th
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), from one run of `.ci/run` on
+Every figure below comes from the schematics, with the estimated wire loads that the drawn core has
+since replaced, from one run of `.ci/run` on
 a clean clone, which runs `signoff run signoff/isoblank.toml` and `signoff run signoff/blocks.toml`
 at the four corners: tt
 (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C) and ff_hot (ff, 1.98 V, 125 C). The
@@ -114,6 +115,20 @@ from the midpoint of the chopped swing.
 
 The leaf cells are xschem schematics, written by the scripts in tools/schematics/ from their device
 tables. Every device carries the reason for its size beside it.
+
+## Layout
+
+The preamplifier core is drawn by layout/preamp_core.tcl from the kit's Magic device generators, and
+`make layout` writes build/layout/preamp_core.gds. `signoff run signoff/preamp_core.toml` checks it
+alone: DRC with KLayout's deck and Magic's full rules, LVS with netgen, and the phase margin of the
+loop bench on the extracted netlist at tt, ss_cold and ff_hot. The design notes give its figures and
+what went wrong on the way.
+
+![Preamplifier core drawn by layout/preamp_core.tcl, pictured by KLayout](doc/preamp_core_klayout.png)
+
+The capacitor array is at the top, between the two R_b banks, with the Miller capacitors and nulling
+resistors at the ends. The pMOS of the OTA, with the interdigitated input pair in the middle, form the
+upper row of transistors, and the nMOS, the chopper and the switches the lower one.
 
 ## Verification
 
