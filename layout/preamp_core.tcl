@@ -117,7 +117,7 @@ proc place {def name x y} {
 }
 
 # Stubs are m3 lines from a device up to its net's bus in the channel above the row, drops are m5
-# lines from the capacitors and resistors down to channel_top, risers are m3 lines at the ends.
+# lines from the capacitors and resistors down to the upper channel, risers are m3 lines at the ends.
 set stubs(row_a) {}
 set stubs(row_b) {}
 set drops {}
