@@ -5,13 +5,18 @@ Isoblank whole channel from power-up
 .control
 save v(outp) v(outn) v(xchannel.ph1) v(xchannel.hold) v(s1) v(s8) i(vsupply)
 * a step above 5 ns blurs the 2 ns bias pulse and the deadband's trip, and moved the output by 1 mV
-tran 5n 170u
-* the last whole chopping period, from one rising edge of ph1 to the next
+tran 5n 250u
 let vout = v(outp) - v(outn)
 let dvbe = v(s8) - v(s1)
+let period = 20 * 476.19e-9
+* the last three whole chopping periods, each from one rising edge of ph1 to the next
 meas tran t_end when v(xchannel.ph1)=0.9 rise=last
-let t_start = t_end - 20 * 476.19e-9
+let t_start = t_end - period
+let t_second = t_start - period
+let t_first = t_second - period
 meas tran vout_avg avg vout from=$&t_start to=$&t_end
+meas tran vout_second avg vout from=$&t_second to=$&t_start
+meas tran vout_first avg vout from=$&t_first to=$&t_second
 meas tran vout_max max vout from=$&t_start to=$&t_end
 meas tran vout_min min vout from=$&t_start to=$&t_end
 meas tran dvbe_avg avg dvbe from=$&t_start to=$&t_end
@@ -21,10 +26,14 @@ let hold_us = 1e6 * (t_hold - 1e-6)
 let kelvin = $temp + 273.15
 let ideal = 8 * 8.617333e-5 * kelvin * ln(8)
 let vout_mv = 1000 * vout_avg
+let vout_mv_1 = 1000 * vout_first
+let vout_mv_2 = 1000 * vout_second
+let vout_mv_3 = vout_mv
 let dvbe_mv = 1000 * dvbe_avg
 let ripple_pp_mv = 1000 * (vout_max - vout_min)
 let gain_error_pct = 100 * (vout_avg / ideal - 1)
 let temp_read_c = vout_avg / (8 * 8.617333e-5 * ln(8)) - 273.15
 print vout_mv dvbe_mv ripple_pp_mv temp_read_c gain_error_pct hold_us
+print vout_mv_1 vout_mv_2 vout_mv_3
 .endc
 .end

@@ -1,7 +1,7 @@
 preamp_core saturation margins in hold, inputs at 0.9 V
 vdd vdd 0 {vdd}
 ibias ibias 0 10u
-vcm vcm_pre 0 0.45
+vcm vcm_pre 0 {vdd/4}
 ve1 e1 0 0.9
 ve8 e8 0 0.9
 rs1 e1 s1 1k
@@ -15,11 +15,15 @@ vrben rb_en 0 {vdd}
 vpasson pass_on 0 0
 vpassn pass_n 0 {vdd}
 xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
-xrlp outp_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
-xrln outn_pre fload 0 sky130_fd_pr__res_high_po_0p35 W=0.35 L=224.2 mult=1 m=1
-vfload fload 0 0.6
-clp outp_pre 0 0.3p
-cln outn_pre 0 0.3p
+* the filter's input network as the next stage (keep equal to cells/filter.sch)
+xmsp outp_pre vdd dp 0 sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmsn outn_pre vdd dn 0 sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xr1p dp yp 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=64.51 mult=1 m=1
+xr1n dn yn 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=64.51 mult=1 m=1
+xc3 yp yn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=15 m=15
+xr4p yp fload 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=87.0 mult=1 m=1
+xr4n yn fload 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=87.0 mult=1 m=1
+vfload fload 0 {vdd/3}
 
 .control
 op

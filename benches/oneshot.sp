@@ -79,18 +79,6 @@ let widthdiff = vecmax(abs(td1 - td2))
 let dtddv = (tavg[5] - tavg[4]) / 0.1
 let fallmax = vecmax(tfall)
 
-* residual of a PTAT output scaled by (1 - t_d / half period) after the fit at -40 and 125 C
-let ta = -40 + 273.15
-let tb = 125 + 273.15
-let ya = ta * (1 - tavg[0] / 4761.9)
-let yb = tb * (1 - tavg[3] / 4761.9)
-let y27 = (27 + 273.15) * (1 - tavg[1] / 4761.9)
-let y85 = (85 + 273.15) * (1 - tavg[2] / 4761.9)
-let slope = (yb - ya) / (tb - ta)
-let err27 = (y27 - ya) / slope - 67
-let err85 = (y85 - ya) / slope - 125
-let fiterr = 0.5 * (abs(err27) + abs(err85) + abs(abs(err27) - abs(err85)))
-
 let td_m40 = tavg[0]
 let td_27 = tavg[1]
 let td_85 = tavg[2]
@@ -106,7 +94,6 @@ if failures = 0
   let dtddv_size = abs(dtddv)
   echo "dtd_dvdd_size_ns_per_v = $&dtddv_size"
   echo "fall_delay_ns = $&fallmax"
-  echo "td_fit_error_k = $&fiterr"
 else
   echo "measure failures: $&failures"
 end

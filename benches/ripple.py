@@ -10,21 +10,18 @@ QUIET = {"ripple": "0"}
 RIPPLED = {"ripple": "50m"}
 
 
-def output_with(params, header, netlist, folder, name):
-    place = folder / name
-    deck = run.deck_from_bench(BENCH, header, netlist, place, params=params)
-    log = run.run_deck(deck, place, timeout_s=1800)
-    return measure.parse_figures(log, ["vout_mv"])["vout_mv"]
-
-
 def main():
     header, netlist, folder = run.signoff_files()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        quiet = pool.submit(output_with, QUIET, header, netlist, folder, "quiet")
-        rippled = pool.submit(output_with, RIPPLED, header, netlist, folder, "rippled")
-        shift_mv = rippled.result() - quiet.result()
+        quiet = pool.submit(run.channel_reading, BENCH, header, netlist, folder / "quiet", params=QUIET)
+        rippled = pool.submit(run.channel_reading, BENCH, header, netlist, folder / "rippled",
+                              params=RIPPLED)
+        quiet, rippled = quiet.result(), rippled.result()
+    shift_mv = rippled["vout_mv"] - quiet["vout_mv"]
     print(f"shift_uv = {1000 * shift_mv:.2f}")
     print(f"shift_k = {abs(shift_mv) * 1e-3 / measure.ptat_slope_volts_per_k():.5f}")
+    unsettled = max(measure.unsettled_k(quiet), measure.unsettled_k(rippled))
+    print(f"unsettled_k = {unsettled:.5f}")
 
 
 if __name__ == "__main__":

@@ -550,3 +550,31 @@ C {lab_pin.sym} 1980 2100 0 0 {name=l237 lab=pass_n}
 C {lab_pin.sym} 2020 2070 0 1 {name=l238 lab=VDD}
 C {lab_pin.sym} 2020 2100 0 1 {name=l239 lab=VDD}
 T {twice the nMOS width for equal edges} 2040 2140 0 0 0.15 0.15 {}
+C {capa.sym} 2400 2100 0 0 {name=CWEN1 m=1 value=30f}
+C {lab_pin.sym} 2400 2070 0 0 {name=l240 lab=en1}
+C {lab_pin.sym} 2400 2130 0 0 {name=l241 lab=VSS}
+T {estimated route into the drawn core} 2440 2140 0 0 0.15 0.15 {}
+C {capa.sym} 2800 2100 0 0 {name=CWEN1N m=1 value=30f}
+C {lab_pin.sym} 2800 2070 0 0 {name=l242 lab=en1_n}
+C {lab_pin.sym} 2800 2130 0 0 {name=l243 lab=VSS}
+T {estimated route into the drawn core} 2840 2140 0 0 0.15 0.15 {}
+C {capa.sym} 0 2400 0 0 {name=CWEN2 m=1 value=30f}
+C {lab_pin.sym} 0 2370 0 0 {name=l244 lab=en2}
+C {lab_pin.sym} 0 2430 0 0 {name=l245 lab=VSS}
+T {estimated route into the drawn core} 40 2440 0 0 0.15 0.15 {}
+C {capa.sym} 400 2400 0 0 {name=CWEN2N m=1 value=30f}
+C {lab_pin.sym} 400 2370 0 0 {name=l246 lab=en2_n}
+C {lab_pin.sym} 400 2430 0 0 {name=l247 lab=VSS}
+T {estimated route into the drawn core} 440 2440 0 0 0.15 0.15 {}
+C {capa.sym} 800 2400 0 0 {name=CWRBEN m=1 value=30f}
+C {lab_pin.sym} 800 2370 0 0 {name=l248 lab=rb_en}
+C {lab_pin.sym} 800 2430 0 0 {name=l249 lab=VSS}
+T {estimated route into the drawn core} 840 2440 0 0 0.15 0.15 {}
+C {capa.sym} 1200 2400 0 0 {name=CWPASSON m=1 value=30f}
+C {lab_pin.sym} 1200 2370 0 0 {name=l250 lab=pass_on}
+C {lab_pin.sym} 1200 2430 0 0 {name=l251 lab=VSS}
+T {estimated route into the drawn core} 1240 2440 0 0 0.15 0.15 {}
+C {capa.sym} 1600 2400 0 0 {name=CWPASSN m=1 value=30f}
+C {lab_pin.sym} 1600 2370 0 0 {name=l252 lab=pass_n}
+C {lab_pin.sym} 1600 2430 0 0 {name=l253 lab=VSS}
+T {estimated route into the drawn core} 1640 2440 0 0 0.15 0.15 {}

@@ -1,5 +1,6 @@
 """Figures that the command benches compute from ngspice results."""
 
+import bisect
 import math
 import re
 
@@ -92,3 +93,121 @@ def factor_fit_error_k(factors):
 def temperature_tag(temp_c):
     """The suffix that benches give a figure at a temperature: m40, 27, 85, 125."""
     return f"{'m' if temp_c < 0 else ''}{abs(temp_c):.0f}"
+
+
+# Changes between chopping-period averages below this are at the resolution of the averaging, so a
+# ratio of two such changes says nothing about convergence.
+AVERAGE_RESOLUTION_V = 1e-6
+
+
+def settling_remainder_v(averages):
+    """What is left of the output's change after the last of successive period averages.
+
+    The last three averages are taken as the tail of a geometric sequence, and its remaining sum
+    d2 r/(1 - r), with d1 and d2 the two changes and r = d2/d1, is the estimate. A change that
+    does not shrink (|r| >= 1) leaves an unbounded remainder, unless both changes are within the
+    averaging's resolution, when the last change is the remainder.
+    """
+    values = list(averages)
+    if len(values) < 3:
+        raise ValueError("three averages are needed")
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("an average is not finite")
+    a1, a2, a3 = values[-3:]
+    d1, d2 = a2 - a1, a3 - a2
+    if abs(d1) <= AVERAGE_RESOLUTION_V and abs(d2) <= AVERAGE_RESOLUTION_V:
+        return abs(d2)
+    if d1 == 0:
+        return math.inf
+    ratio = d2 / d1
+    if abs(ratio) >= 1:
+        return math.inf
+    return abs(d2 * ratio / (1 - ratio))
+
+
+SETTLING_AVERAGES = ["vout_mv_1", "vout_mv_2", "vout_mv_3"]
+
+
+def unsettled_k(figures, prefix="vout_mv"):
+    """The remainder of a reading's settling in kelvin, from its three averages printed in mV."""
+    averages = [figures[f"{prefix}_{i}"] * 1e-3 for i in (1, 2, 3)]
+    return settling_remainder_v(averages) / ptat_slope_volts_per_k()
+
+
+def read_waveform(path):
+    """Times and values from ngspice's wrdata with one scale: two numbers a line, rising time."""
+    times, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 2:
+                raise ValueError(f"{path}:{number}: expected time and value")
+            time, value = (float(word) for word in words)
+            if not (math.isfinite(time) and math.isfinite(value)):
+                raise ValueError(f"{path}:{number}: not finite")
+            if times and time < times[-1]:
+                raise ValueError(f"{path}:{number}: time runs backwards")
+            times.append(time)
+            values.append(value)
+    if len(times) < 2:
+        raise ValueError(f"{path}: no waveform")
+    return times, values
+
+
+def _interpolate(times, values, at):
+    i = bisect.bisect_right(times, at)
+    if i == 0 or i == len(times):
+        if times[-1] == at:
+            return values[-1]
+        raise ValueError(f"{at:g} s is outside the waveform")
+    t0, t1 = times[i - 1], times[i]
+    if t1 == t0:
+        return values[i]
+    return values[i - 1] + (values[i] - values[i - 1]) * (at - t0) / (t1 - t0)
+
+
+def worst_difference(first, second, start, stop):
+    """Largest |first - second| from start to stop, at every time point of either waveform."""
+    if stop <= start:
+        raise ValueError("the window is empty")
+    for times, _ in (first, second):
+        if times[0] > start or times[-1] < stop:
+            raise ValueError("a waveform does not cover the window")
+    instants = sorted({start, stop, *(t for times, _ in (first, second) for t in times
+                                      if start <= t <= stop)})
+    differences = [_interpolate(*first, at) - _interpolate(*second, at) for at in instants]
+    return worst_abs(differences)
+
+
+HALF_PERIOD_NS = 10 * 476.19
+
+
+def blanking_factors(deadband_ns, share):
+    """The channel's gain factor from the deadband at each temperature.
+
+    deadband_ns maps a temperature to t_d. The filter's T network passes only share of the
+    blanking to the output, so the factor is 1 - share t_d / half period.
+    """
+    if not 0 < share <= 1:
+        raise ValueError("the share of the blanking must lie in (0, 1]")
+    factors = {}
+    for temp, width in deadband_ns.items():
+        if not math.isfinite(width) or not 0 < width < HALF_PERIOD_NS:
+            raise ValueError(f"t_d of {width} ns at {temp:g} C is not a deadband")
+        factors[temp] = 1 - share * width / HALF_PERIOD_NS
+    return factors
+
+
+def resistor_length_um(netlist_text, name):
+    """L of one res_high_po instance of a netlist, in um."""
+    pattern = re.compile(r"^X" + re.escape(name) + r"\s.*\bsky130_fd_pr__res_high_po\S*\s.*\bL=([0-9.eE+-]+)",
+                         re.MULTILINE)
+    found = pattern.findall(netlist_text)
+    if len(found) != 1:
+        raise ValueError(f"expected one resistor {name}, found {len(found)}")
+    length = float(found[0])
+    if not length > 0:
+        raise ValueError(f"{name} has no length")
+    return length

@@ -5,6 +5,8 @@ import pathlib
 import re
 import subprocess
 
+from isoblank import measure
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -84,3 +86,13 @@ def run_deck(text, folder, timeout_s):
         if marker in log:
             raise RuntimeError(f"ngspice reported '{marker}' in {folder}/run.log")
     return log
+
+
+READING = ["vout_mv", "dvbe_mv", *measure.SETTLING_AVERAGES]
+
+
+def channel_reading(bench, header, netlist, folder, temp_c=None, params=None, timeout_s=2400):
+    """One whole-channel run's figures: its output and delta-VBE, and its last three averages."""
+    deck = deck_from_bench(bench, header, netlist, folder, temp_c=temp_c, params=params)
+    log = run_deck(deck, folder, timeout_s=timeout_s)
+    return measure.parse_figures(log, READING)

@@ -96,3 +96,131 @@ def test_factor_fit_refuses_missing_or_garbled():
 
 def test_temperature_tags():
     assert [measure.temperature_tag(t) for t in (-40.0, 27.0, 85.0, 125.0)] == ["m40", "27", "85", "125"]
+
+
+def test_settling_remainder_of_a_geometric_tail():
+    final, first, ratio = 0.4300, 2e-3, 0.6
+    averages = [final - first * ratio ** k for k in range(5)]
+    remainder = measure.settling_remainder_v(averages)
+    assert remainder == pytest.approx(final - averages[-1], rel=1e-6)
+    assert remainder == pytest.approx(first * ratio ** 4, rel=1e-6)
+    assert remainder > 2e-4
+
+
+def test_settling_remainder_of_an_alternating_tail():
+    final = 0.43
+    averages = [final + 1e-3 * (-0.5) ** k for k in range(3)]
+    assert measure.settling_remainder_v(averages) == pytest.approx(abs(final - averages[-1]), rel=1e-6)
+
+
+def test_settling_remainder_of_a_falling_tail_keeps_its_size():
+    rising = [0.43 - 1e-3 * 0.5 ** k for k in range(3)]
+    falling = [0.43 + 1e-3 * 0.5 ** k for k in range(3)]
+    assert measure.settling_remainder_v(rising) == pytest.approx(measure.settling_remainder_v(falling))
+    assert measure.settling_remainder_v(rising) == pytest.approx(2.5e-4, rel=1e-6)
+
+
+def test_settling_remainder_of_a_drift_is_unbounded():
+    assert measure.settling_remainder_v([0.430, 0.431, 0.432]) == math.inf
+    assert measure.settling_remainder_v([0.430, 0.431, 0.4325]) == math.inf
+    assert measure.settling_remainder_v([0.430, 0.430, 0.431]) == math.inf
+
+
+def test_settling_remainder_within_resolution():
+    assert measure.settling_remainder_v([0.43, 0.43 + 0.4e-6, 0.43]) == pytest.approx(0.4e-6)
+    assert measure.settling_remainder_v([0.43, 0.43, 0.43]) == 0
+
+
+def test_settling_remainder_refuses_missing_or_garbled():
+    with pytest.raises(ValueError):
+        measure.settling_remainder_v([0.43, 0.43])
+    with pytest.raises(ValueError):
+        measure.settling_remainder_v([0.43, math.nan, 0.43])
+
+
+def test_unsettled_in_kelvin():
+    # 1.434 mV left to go is a kelvin; the averages are in mV
+    final = 430.0
+    figures = {"vout_mv_1": final - 4 * 1.4336, "vout_mv_2": final - 2 * 1.4336, "vout_mv_3": final - 1.4336}
+    assert measure.unsettled_k(figures) == pytest.approx(1.0, rel=2e-3)
+    with pytest.raises(KeyError):
+        measure.unsettled_k({"vout_mv_1": 430.0, "vout_mv_2": 430.0})
+
+
+def test_unsettled_with_another_prefix():
+    figures = {"end_mv_1": 430.0, "end_mv_2": 430.0, "end_mv_3": 430.0}
+    assert measure.unsettled_k(figures, prefix="end_mv") == 0
+
+
+def sine(amplitude, offset, phase, times):
+    return [offset + amplitude * math.sin(2 * math.pi * 105e3 * t + phase) for t in times]
+
+
+def test_worst_difference_of_two_sines():
+    times = [i * 5e-9 for i in range(4000)]
+    late = (times, sine(1e-3, 0.5, 0.0, times))
+    static = (times, sine(1e-3, 0.5003, 0.0, times))
+    assert measure.worst_difference(late, static, 2e-6, 12e-6) == pytest.approx(-3e-4, rel=1e-6)
+    assert measure.worst_difference(static, late, 2e-6, 12e-6) == pytest.approx(3e-4, rel=1e-6)
+    # one waveform on another grid, and a difference that is largest at one instant
+    coarse = [i * 7e-9 for i in range(3000)]
+    bumped = (coarse, [0.5 + (2e-3 if abs(t - 7e-6) < 1e-12 else 0.0) for t in coarse])
+    flat = (times, [0.5] * len(times))
+    assert measure.worst_difference(bumped, flat, 2e-6, 12e-6) == pytest.approx(2e-3, rel=1e-6)
+    assert measure.worst_difference(flat, bumped, 2e-6, 12e-6) == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_worst_difference_needs_the_whole_window():
+    times = [i * 1e-6 for i in range(10)]
+    wave = (times, [0.0] * 10)
+    with pytest.raises(ValueError):
+        measure.worst_difference(wave, wave, 5e-6, 12e-6)
+    with pytest.raises(ValueError):
+        measure.worst_difference(wave, wave, 5e-6, 5e-6)
+
+
+def test_read_waveform(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.000000e+00  1.0e-01\n 5.0e-09  1.5e-01\n\n 1.0e-08 2.0e-01\n")
+    assert measure.read_waveform(good) == ([0.0, 5e-9, 1e-8], [0.1, 0.15, 0.2])
+    for name, text in (("empty", ""), ("three", "0 1 2\n1e-9 1 2\n"), ("garbled", "0 1\n1e-9 x\n"),
+                       ("backwards", "1e-9 1\n0 1\n"), ("nan", "0 1\n1e-9 nan\n")):
+        path = tmp_path / name
+        path.write_text(text)
+        with pytest.raises(ValueError):
+            measure.read_waveform(path)
+    with pytest.raises(OSError):
+        measure.read_waveform(tmp_path / "missing.txt")
+
+
+def test_blanking_factors_and_their_fit():
+    widths = {-40.0: 95.0, 27.0: 100.0, 85.0: 103.0, 125.0: 105.0}
+    whole = measure.blanking_factors(widths, 1.0)
+    assert whole[27.0] == pytest.approx(1 - 100 / 4761.9, rel=1e-9)
+    share = 31.7 / (31.7 + 42.75)
+    part = measure.blanking_factors(widths, share)
+    assert 1 - part[125.0] == pytest.approx(share * 105 / 4761.9, rel=1e-9)
+    # the fit error scales with the share, and a widening deadband reads high
+    assert measure.factor_fit_error_k(part) == pytest.approx(share * measure.factor_fit_error_k(whole), rel=0.02)
+    assert measure.factor_fit_error_k(whole) > 0
+
+
+def test_blanking_factors_refuse_garbled():
+    with pytest.raises(ValueError):
+        measure.blanking_factors({27.0: 100.0}, 0.0)
+    with pytest.raises(ValueError):
+        measure.blanking_factors({27.0: -5.0}, 0.4)
+    with pytest.raises(ValueError):
+        measure.blanking_factors({27.0: 5000.0}, 0.4)
+
+
+def test_resistor_length_from_a_netlist():
+    text = ("XR1P yp dp VSS sky130_fd_pr__res_high_po_0p69 W=0.69 L=64.51 mult=1 m=1\n"
+            "XR4P xp yp VSS sky130_fd_pr__res_high_po_0p69 W=0.69 L=87 mult=1 m=1\n"
+            "XR4N xn yn VSS sky130_fd_pr__res_high_po_0p69 W=0.69 L=87 mult=1 m=1\n")
+    assert measure.resistor_length_um(text, "R1P") == 64.51
+    assert measure.resistor_length_um(text, "R4P") == 87.0
+    with pytest.raises(ValueError):
+        measure.resistor_length_um(text, "R2P")
+    with pytest.raises(ValueError):
+        measure.resistor_length_um(text + text, "R1P")

@@ -49,4 +49,10 @@ nand("RBE", "pulse_n", "hold_n", "rb_en", "R_b switch on for the pulse or in hol
 inv("PSA", "pass", "pass_n", 1, 2, note="deadband switch driver")
 inv("PSB", "pass_n", "pass_on", 1, 2)
 
+# The drivers stay schematic beside the drawn core, so their outputs keep a wire load for the
+# route into it, about 150 um of metal.
+for net in ("en1", "en1_n", "en2", "en2_n", "rb_en", "pass_on", "pass_n"):
+    sheet.wire_load("CW" + net.upper().replace("_", ""), net, "VSS", "30f",
+                    "estimated route into the drawn core")
+
 sheet.save()
