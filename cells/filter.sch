@@ -95,7 +95,7 @@ C {lab_pin.sym} 3480 0 0 0 {name=l30 lab=ph2n}
 C {lab_pin.sym} 3520 30 0 1 {name=l31 lab=ph2b}
 C {lab_pin.sym} 3520 0 0 1 {name=l32 lab=VDD}
 T {drives two switch gates} 3540 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MS1 L=0.5 W=40 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MS1 L=0.15 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -104,8 +104,8 @@ C {lab_pin.sym} 20 370 0 1 {name=l33 lab=INP}
 C {lab_pin.sym} -20 400 0 0 {name=l34 lab=ph1b}
 C {lab_pin.sym} 20 430 0 1 {name=l35 lab=dp}
 C {lab_pin.sym} 20 400 0 1 {name=l36 lab=VSS}
-T {long for low leakage at 125 C, R_on near 100 Ohm} 40 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MS2 L=0.5 W=40 nf=1 mult=1
+T {R_on 15 to 35 Ohm. The off switch leaks below 1 pA at 125 C, because its gate sits at least 0.3 V below both ends} 40 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MS2 L=0.15 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -114,8 +114,8 @@ C {lab_pin.sym} 520 370 0 1 {name=l37 lab=INN}
 C {lab_pin.sym} 480 400 0 0 {name=l38 lab=ph1b}
 C {lab_pin.sym} 520 430 0 1 {name=l39 lab=dn}
 C {lab_pin.sym} 520 400 0 1 {name=l40 lab=VSS}
-T {long for low leakage at 125 C, R_on near 100 Ohm} 540 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MS3 L=0.5 W=40 nf=1 mult=1
+T {R_on 15 to 35 Ohm. The off switch leaks below 1 pA at 125 C, because its gate sits at least 0.3 V below both ends} 540 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MS3 L=0.15 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -124,8 +124,8 @@ C {lab_pin.sym} 1020 370 0 1 {name=l41 lab=INP}
 C {lab_pin.sym} 980 400 0 0 {name=l42 lab=ph2b}
 C {lab_pin.sym} 1020 430 0 1 {name=l43 lab=dn}
 C {lab_pin.sym} 1020 400 0 1 {name=l44 lab=VSS}
-T {long for low leakage at 125 C, R_on near 100 Ohm} 1040 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MS4 L=0.5 W=40 nf=1 mult=1
+T {R_on 15 to 35 Ohm. The off switch leaks below 1 pA at 125 C, because its gate sits at least 0.3 V below both ends} 1040 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MS4 L=0.15 W=60 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -134,7 +134,7 @@ C {lab_pin.sym} 1520 370 0 1 {name=l45 lab=INN}
 C {lab_pin.sym} 1480 400 0 0 {name=l46 lab=ph2b}
 C {lab_pin.sym} 1520 430 0 1 {name=l47 lab=dp}
 C {lab_pin.sym} 1520 400 0 1 {name=l48 lab=VSS}
-T {long for low leakage at 125 C, R_on near 100 Ohm} 1540 330 0 0 0.2 0.2 {}
+T {R_on 15 to 35 Ohm. The off switch leaks below 1 pA at 125 C, because its gate sits at least 0.3 V below both ends} 1540 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 400 0 0 {name=R1P W=0.69 L=64.51 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 370 0 1 {name=l49 lab=dp}
 C {lab_pin.sym} 2000 430 0 1 {name=l50 lab=yp}
@@ -159,12 +159,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=5
 C {lab_pin.sym} 0 770 0 1 {name=l61 lab=yp}
 C {lab_pin.sym} 0 830 0 1 {name=l62 lab=yn}
 T {differential C3, real pole near 78 kHz, bridges the deadband notches} 40 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=R2P W=0.69 L=305.89 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=R2P W=0.69 L=303.04 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 770 0 1 {name=l63 lab=xp}
 C {lab_pin.sym} 500 830 0 1 {name=l64 lab=OUTN}
 C {lab_pin.sym} 480 800 0 0 {name=l65 lab=VSS}
 T {feedback resistor, trims the channel to 8 (kT/q) ln 8 at 27 C} 540 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=R2N W=0.69 L=305.89 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=R2N W=0.69 L=303.04 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 770 0 1 {name=l66 lab=xn}
 C {lab_pin.sym} 1000 830 0 1 {name=l67 lab=OUTP}
 C {lab_pin.sym} 980 800 0 0 {name=l68 lab=VSS}
@@ -191,7 +191,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 800 0 0 {name=C2N model=cap_mim_m3_1 W=41
 C {lab_pin.sym} 3500 770 0 1 {name=l79 lab=OUTP}
 C {lab_pin.sym} 3500 830 0 1 {name=l80 lab=vgn}
 T {integrating C2, f0 17 kHz} 3540 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MB0 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MB0 L=4 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -200,8 +200,8 @@ C {lab_pin.sym} 20 1170 0 1 {name=l81 lab=VDD}
 C {lab_pin.sym} -20 1200 0 0 {name=l82 lab=ibias}
 C {lab_pin.sym} 20 1230 0 1 {name=l83 lab=ibias}
 C {lab_pin.sym} 20 1200 0 1 {name=l84 lab=VDD}
-T {bias diode, 10 uA, low-Vt and wide for VSG near 0.7 V} 40 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MT L=2 W=40 nf=1 mult=1
+T {bias diode, 10 uA, low-Vt and wide for VSG near 0.7 V, L = 4 as the output sources} 40 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MT L=4 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -211,7 +211,7 @@ C {lab_pin.sym} 480 1200 0 0 {name=l86 lab=ibias}
 C {lab_pin.sym} 520 1230 0 1 {name=l87 lab=tail}
 C {lab_pin.sym} 520 1200 0 1 {name=l88 lab=VDD}
 T {input pair tail, 20 uA} 540 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MB5 L=2 W=20 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MB5 L=4 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -251,7 +251,7 @@ C {lab_pin.sym} 2480 1200 0 0 {name=l102 lab=vgn}
 C {lab_pin.sym} 2520 1230 0 1 {name=l103 lab=a2}
 C {lab_pin.sym} 2520 1200 0 1 {name=l104 lab=tail}
 T {low-Vt pair for 0.6 V inputs, large area for 1/f noise} 2540 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M3A L=16 W=16 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1200 0 0 {name=M3A L=16 W=64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -260,8 +260,8 @@ C {lab_pin.sym} 3020 1170 0 1 {name=l105 lab=a1}
 C {lab_pin.sym} 2980 1200 0 0 {name=l106 lab=cmn}
 C {lab_pin.sym} 3020 1230 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 3020 1200 0 1 {name=l108 lab=VSS}
-T {low-Vt load, 10 uA, long for low 1/f noise} 3040 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1200 0 0 {name=M3B L=16 W=16 nf=1 mult=1
+T {low-Vt load, 10 uA, long for low 1/f noise, W/L = 4 keeps the pair saturated at 125 C} 3040 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1200 0 0 {name=M3B L=16 W=64 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -270,7 +270,7 @@ C {lab_pin.sym} 3520 1170 0 1 {name=l109 lab=a2}
 C {lab_pin.sym} 3480 1200 0 0 {name=l110 lab=cmn}
 C {lab_pin.sym} 3520 1230 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 3520 1200 0 1 {name=l112 lab=VSS}
-T {low-Vt load, 10 uA, long for low 1/f noise} 3540 1130 0 0 0.2 0.2 {}
+T {low-Vt load, 10 uA, long for low 1/f noise, W/L = 4 keeps the pair saturated at 125 C} 3540 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=RCA W=0.69 L=2035.17 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1570 0 1 {name=l113 lab=a1}
 C {lab_pin.sym} 0 1630 0 1 {name=l114 lab=cmn}
@@ -281,139 +281,147 @@ C {lab_pin.sym} 500 1570 0 1 {name=l116 lab=a2}
 C {lab_pin.sym} 500 1630 0 1 {name=l117 lab=cmn}
 C {lab_pin.sym} 480 1600 0 0 {name=l118 lab=VSS}
 T {first stage common mode, diode for common mode only} 540 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1600 0 0 {name=M6A L=16 W=128 nf=1 mult=1
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1600 0 0 {name=CCMA model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1570 0 1 {name=l119 lab=a1}
+C {lab_pin.sym} 1000 1630 0 1 {name=l120 lab=cmn}
+T {5 pF across RCA, so the load gates follow a common-mode step at once} 1040 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=CCMB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1570 0 1 {name=l121 lab=a2}
+C {lab_pin.sym} 1500 1630 0 1 {name=l122 lab=cmn}
+T {as CCMA} 1540 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=M6A L=16 W=512 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 1570 0 1 {name=l119 lab=OUTP}
-C {lab_pin.sym} 980 1600 0 0 {name=l120 lab=a1}
-C {lab_pin.sym} 1020 1630 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 1020 1600 0 1 {name=l122 lab=VSS}
-T {8 x M3A, so 80 uA} 1040 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1600 0 0 {name=M6B L=16 W=128 nf=1 mult=1
+C {lab_pin.sym} 2020 1570 0 1 {name=l123 lab=OUTP}
+C {lab_pin.sym} 1980 1600 0 0 {name=l124 lab=a1}
+C {lab_pin.sym} 2020 1630 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 2020 1600 0 1 {name=l126 lab=VSS}
+T {8 x M3A, so 80 uA} 2040 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1600 0 0 {name=M6B L=16 W=512 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 1570 0 1 {name=l123 lab=OUTN}
-C {lab_pin.sym} 1480 1600 0 0 {name=l124 lab=a2}
-C {lab_pin.sym} 1520 1630 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 1520 1600 0 1 {name=l126 lab=VSS}
-T {8 x M3B, so 80 uA} 1540 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1600 0 0 {name=M7FA L=2 W=100 nf=1 mult=1
+C {lab_pin.sym} 2520 1570 0 1 {name=l127 lab=OUTN}
+C {lab_pin.sym} 2480 1600 0 0 {name=l128 lab=a2}
+C {lab_pin.sym} 2520 1630 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 2520 1600 0 1 {name=l130 lab=VSS}
+T {8 x M3B, so 80 uA} 2540 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1600 0 0 {name=M7FA L=4 W=200 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1570 0 1 {name=l127 lab=VDD}
-C {lab_pin.sym} 1980 1600 0 0 {name=l128 lab=ibias}
-C {lab_pin.sym} 2020 1630 0 1 {name=l129 lab=OUTP}
-C {lab_pin.sym} 2020 1600 0 1 {name=l130 lab=VDD}
-T {fixed 50 uA of the output current} 2040 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1600 0 0 {name=M7FB L=2 W=100 nf=1 mult=1
+C {lab_pin.sym} 3020 1570 0 1 {name=l131 lab=VDD}
+C {lab_pin.sym} 2980 1600 0 0 {name=l132 lab=ibias}
+C {lab_pin.sym} 3020 1630 0 1 {name=l133 lab=OUTP}
+C {lab_pin.sym} 3020 1600 0 1 {name=l134 lab=VDD}
+T {fixed 50 uA of the output current, L = 4 for output resistance at the high output when hot} 3040 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1600 0 0 {name=M7FB L=4 W=200 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2520 1570 0 1 {name=l131 lab=VDD}
-C {lab_pin.sym} 2480 1600 0 0 {name=l132 lab=ibias}
-C {lab_pin.sym} 2520 1630 0 1 {name=l133 lab=OUTN}
-C {lab_pin.sym} 2520 1600 0 1 {name=l134 lab=VDD}
-T {fixed 50 uA of the output current} 2540 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1600 0 0 {name=M7CA L=2 W=40 nf=1 mult=1
+C {lab_pin.sym} 3520 1570 0 1 {name=l135 lab=VDD}
+C {lab_pin.sym} 3480 1600 0 0 {name=l136 lab=ibias}
+C {lab_pin.sym} 3520 1630 0 1 {name=l137 lab=OUTN}
+C {lab_pin.sym} 3520 1600 0 1 {name=l138 lab=VDD}
+T {as M7FA} 3540 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M7CA L=4 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020 1570 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 2980 1600 0 0 {name=l136 lab=pcm}
-C {lab_pin.sym} 3020 1630 0 1 {name=l137 lab=OUTP}
-C {lab_pin.sym} 3020 1600 0 1 {name=l138 lab=VDD}
-T {common-mode controlled, 40 uA at balance} 3040 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1600 0 0 {name=M7CB L=2 W=40 nf=1 mult=1
+C {lab_pin.sym} 20 1970 0 1 {name=l139 lab=VDD}
+C {lab_pin.sym} -20 2000 0 0 {name=l140 lab=pcm}
+C {lab_pin.sym} 20 2030 0 1 {name=l141 lab=OUTP}
+C {lab_pin.sym} 20 2000 0 1 {name=l142 lab=VDD}
+T {common-mode controlled, 40 uA at balance} 40 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2000 0 0 {name=M7CB L=4 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3520 1570 0 1 {name=l139 lab=VDD}
-C {lab_pin.sym} 3480 1600 0 0 {name=l140 lab=pcm}
-C {lab_pin.sym} 3520 1630 0 1 {name=l141 lab=OUTN}
-C {lab_pin.sym} 3520 1600 0 1 {name=l142 lab=VDD}
-T {common-mode controlled, 40 uA at balance} 3540 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2000 0 0 {name=RZA W=0.69 L=5.49 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1970 0 1 {name=l143 lab=a1}
-C {lab_pin.sym} 0 2030 0 1 {name=l144 lab=za}
-C {lab_pin.sym} -20 2000 0 0 {name=l145 lab=VSS}
-T {nulling resistor near 1/gm of M6A} 40 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 2000 0 0 {name=RZB W=0.69 L=5.49 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 1970 0 1 {name=l146 lab=a2}
-C {lab_pin.sym} 500 2030 0 1 {name=l147 lab=zb}
-C {lab_pin.sym} 480 2000 0 0 {name=l148 lab=VSS}
-T {nulling resistor near 1/gm of M6B} 540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2000 0 0 {name=CCA model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 1970 0 1 {name=l149 lab=OUTP}
-C {lab_pin.sym} 1000 2030 0 1 {name=l150 lab=za}
-T {Miller capacitor, 10 pF} 1040 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2000 0 0 {name=CCB model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 1970 0 1 {name=l151 lab=OUTN}
-C {lab_pin.sym} 1500 2030 0 1 {name=l152 lab=zb}
-T {Miller capacitor, 10 pF} 1540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RSA W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1970 0 1 {name=l143 lab=VDD}
+C {lab_pin.sym} 480 2000 0 0 {name=l144 lab=pcm}
+C {lab_pin.sym} 520 2030 0 1 {name=l145 lab=OUTN}
+C {lab_pin.sym} 520 2000 0 1 {name=l146 lab=VDD}
+T {common-mode controlled, 40 uA at balance} 540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 2000 0 0 {name=RZA W=0.69 L=8.14 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1970 0 1 {name=l147 lab=a1}
+C {lab_pin.sym} 1000 2030 0 1 {name=l148 lab=za}
+C {lab_pin.sym} 980 2000 0 0 {name=l149 lab=VSS}
+T {nulling resistor well above 1/gm of M6A, zero in the left half plane near 5 MHz} 1040 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 2000 0 0 {name=RZB W=0.69 L=8.14 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1970 0 1 {name=l150 lab=a2}
+C {lab_pin.sym} 1500 2030 0 1 {name=l151 lab=zb}
+C {lab_pin.sym} 1480 2000 0 0 {name=l152 lab=VSS}
+T {as RZA} 1540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=CCA model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1970 0 1 {name=l153 lab=OUTP}
-C {lab_pin.sym} 2000 2030 0 1 {name=l154 lab=cms}
-C {lab_pin.sym} 1980 2000 0 0 {name=l155 lab=VSS}
-T {output common-mode sense} 2040 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2500 2000 0 0 {name=RSB W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 1970 0 1 {name=l156 lab=OUTN}
-C {lab_pin.sym} 2500 2030 0 1 {name=l157 lab=cms}
-C {lab_pin.sym} 2480 2000 0 0 {name=l158 lab=VSS}
-T {output common-mode sense} 2540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2000 0 0 {name=CSA model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3000 1970 0 1 {name=l159 lab=OUTP}
-C {lab_pin.sym} 3000 2030 0 1 {name=l160 lab=cms}
-T {sense zero near 1 MHz} 3040 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 2000 0 0 {name=CSB model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 3500 1970 0 1 {name=l161 lab=OUTN}
-C {lab_pin.sym} 3500 2030 0 1 {name=l162 lab=cms}
-T {sense zero near 1 MHz} 3540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 2400 0 0 {name=M10 L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 2000 2030 0 1 {name=l154 lab=za}
+T {Miller capacitor, 10 pF} 2040 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 2000 0 0 {name=CCB model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 1970 0 1 {name=l155 lab=OUTN}
+C {lab_pin.sym} 2500 2030 0 1 {name=l156 lab=zb}
+T {Miller capacitor, 10 pF} 2540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3000 2000 0 0 {name=RSA W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3000 1970 0 1 {name=l157 lab=OUTP}
+C {lab_pin.sym} 3000 2030 0 1 {name=l158 lab=cms}
+C {lab_pin.sym} 2980 2000 0 0 {name=l159 lab=VSS}
+T {output common-mode sense} 3040 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 3500 2000 0 0 {name=RSB W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 3500 1970 0 1 {name=l160 lab=OUTN}
+C {lab_pin.sym} 3500 2030 0 1 {name=l161 lab=cms}
+C {lab_pin.sym} 3480 2000 0 0 {name=l162 lab=VSS}
+T {output common-mode sense} 3540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CSA model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2370 0 1 {name=l163 lab=OUTP}
+C {lab_pin.sym} 0 2430 0 1 {name=l164 lab=cms}
+T {sense zero near 1 MHz} 40 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2400 0 0 {name=CSB model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 2370 0 1 {name=l165 lab=OUTN}
+C {lab_pin.sym} 500 2430 0 1 {name=l166 lab=cms}
+T {sense zero near 1 MHz} 540 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2400 0 0 {name=M10 L=0.5 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 1 {name=l163 lab=VDD}
-C {lab_pin.sym} -20 2400 0 0 {name=l164 lab=cms}
-C {lab_pin.sym} 20 2430 0 1 {name=l165 lab=ctail}
-C {lab_pin.sym} 20 2400 0 1 {name=l166 lab=VSS}
-T {low-Vt pair, inputs at VDD/2} 40 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 2400 0 0 {name=M11 L=0.5 W=40 nf=1 mult=1
+C {lab_pin.sym} 1020 2370 0 1 {name=l167 lab=VDD}
+C {lab_pin.sym} 980 2400 0 0 {name=l168 lab=cms}
+C {lab_pin.sym} 1020 2430 0 1 {name=l169 lab=ctail}
+C {lab_pin.sym} 1020 2400 0 1 {name=l170 lab=VSS}
+T {low-Vt pair, inputs at VDD/2} 1040 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2400 0 0 {name=M11 L=0.5 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 2370 0 1 {name=l167 lab=pcm}
-C {lab_pin.sym} 480 2400 0 0 {name=l168 lab=vcm_out}
-C {lab_pin.sym} 520 2430 0 1 {name=l169 lab=ctail}
-C {lab_pin.sym} 520 2400 0 1 {name=l170 lab=VSS}
-T {low-Vt pair, inputs at VDD/2} 540 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2400 0 0 {name=M12 L=2 W=40 nf=1 mult=1
+C {lab_pin.sym} 1520 2370 0 1 {name=l171 lab=pcm}
+C {lab_pin.sym} 1480 2400 0 0 {name=l172 lab=vcm_out}
+C {lab_pin.sym} 1520 2430 0 1 {name=l173 lab=ctail}
+C {lab_pin.sym} 1520 2400 0 1 {name=l174 lab=VSS}
+T {low-Vt pair, inputs at VDD/2} 1540 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=M12 L=2 W=40 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 2370 0 1 {name=l171 lab=ctail}
-C {lab_pin.sym} 980 2400 0 0 {name=l172 lab=nbias}
-C {lab_pin.sym} 1020 2430 0 1 {name=l173 lab=VSS}
-C {lab_pin.sym} 1020 2400 0 1 {name=l174 lab=VSS}
-T {common-mode tail, 20 uA} 1040 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2400 0 0 {name=MPC L=2 W=10 nf=1 mult=1
+C {lab_pin.sym} 2020 2370 0 1 {name=l175 lab=ctail}
+C {lab_pin.sym} 1980 2400 0 0 {name=l176 lab=nbias}
+C {lab_pin.sym} 2020 2430 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 2020 2400 0 1 {name=l178 lab=VSS}
+T {common-mode tail, 20 uA} 2040 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2400 0 0 {name=MPC L=4 W=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 2370 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 1480 2400 0 0 {name=l176 lab=pcm}
-C {lab_pin.sym} 1520 2430 0 1 {name=l177 lab=pcm}
-C {lab_pin.sym} 1520 2400 0 1 {name=l178 lab=VDD}
-T {10 uA at balance, 4 x into M7C} 1540 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2520 2370 0 1 {name=l179 lab=VDD}
+C {lab_pin.sym} 2480 2400 0 0 {name=l180 lab=pcm}
+C {lab_pin.sym} 2520 2430 0 1 {name=l181 lab=pcm}
+C {lab_pin.sym} 2520 2400 0 1 {name=l182 lab=VDD}
+T {10 uA at balance, 4 x into M7C} 2540 2330 0 0 0.2 0.2 {}

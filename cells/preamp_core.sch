@@ -360,7 +360,7 @@ C {lab_pin.sym} 1980 1500 0 0 {name=l154 lab=rb_en}
 C {lab_pin.sym} 2020 1530 0 1 {name=l155 lab=rbn}
 C {lab_pin.sym} 2020 1500 0 1 {name=l156 lab=VSS}
 T {as MNRBP} 2040 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MNDBP L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MNDBP L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -368,8 +368,8 @@ C {lab_pin.sym} 2420 1470 0 1 {name=l157 lab=outp}
 C {lab_pin.sym} 2380 1500 0 0 {name=l158 lab=pass_on}
 C {lab_pin.sym} 2420 1530 0 1 {name=l159 lab=OUTP_PRE}
 C {lab_pin.sym} 2420 1500 0 1 {name=l160 lab=VSS}
-T {deadband switch, R_on of a few hundred Ohm against the filter's 74 kOhm input} 2440 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1500 0 0 {name=MPDBP L=0.15 W=4 nf=1 mult=1
+T {deadband switch, R_on 45 to 135 Ohm over corners and temperature, against 74 kOhm} 2440 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1500 0 0 {name=MPDBP L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -377,8 +377,8 @@ C {lab_pin.sym} 2820 1530 0 1 {name=l161 lab=outp}
 C {lab_pin.sym} 2780 1500 0 0 {name=l162 lab=pass_n}
 C {lab_pin.sym} 2820 1470 0 1 {name=l163 lab=OUTP_PRE}
 C {lab_pin.sym} 2820 1500 0 1 {name=l164 lab=VDD}
-T {pMOS half of the gate, twice the nMOS width} 2840 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNDBN L=0.15 W=2 nf=1 mult=1
+T {pMOS half, below threshold at the 0.3 to 0.6 V it carries} 2840 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNDBN L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -387,7 +387,7 @@ C {lab_pin.sym} -20 1800 0 0 {name=l166 lab=pass_on}
 C {lab_pin.sym} 20 1830 0 1 {name=l167 lab=OUTN_PRE}
 C {lab_pin.sym} 20 1800 0 1 {name=l168 lab=VSS}
 T {as MNDBP} 40 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MPDBN L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 1800 0 0 {name=MPDBN L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

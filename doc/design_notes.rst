@@ -119,8 +119,8 @@ Output ripple against the step row
 Chopped gain of the T network
    During the deadband the T's capacitor keeps feeding current through the inner resistor, so the
    deadband costs about 1% of the signal instead of 2.1%, and the channel gain rose by 1.08%. The
-   feedback resistor R2 is 150.3 kOhm, which puts the channel within 0.11% of 8 (kT/q) ln 8 at
-   27 C at tt. The same effect halves the output's sensitivity to t_d.
+   feedback resistor R2 was raised to 150.3 kOhm, which put the channel within 0.11% of
+   8 (kT/q) ln 8 at 27 C at tt. The same effect halves the output's sensitivity to t_d.
 
 T network tuned too close to its band
    The first sizes of the T network and biquad overshot by 1.1% in an ideal model, just inside the
@@ -135,6 +135,53 @@ Noise total from ngspice
    In the filter's noise run ``inoise_total`` read 3395 uV while the spectrum of about
    0.1 uV per root hertz integrates to 11.5 uV. The noise figures integrate the squared spectrum with
    ``integ()`` instead.
+
+Filter gain falling when hot
+   The filter's closed-loop gain is G/(1 + 1/(A beta)), and its drift alone left 0.74 K after the
+   two-point fit at tt and 2.39 K at ff_hot. With the real bias current, which rises by 60% from 27
+   to 125 C, the first-stage loads (W = L = 16 um) needed so much gate voltage that only 184 mV was
+   left across the input pair at 125 C at ff_hot, and the loop gain fell from 856 at -40 C to 93.
+   The loads are now W = 64 um at the same length, and M6 is W = 512 um to keep the ratio of 8. The
+   pair keeps 427 to 443 mV at 125 C. The output sources and their bias mirror moved from L = 2 to 4
+   um at the same W/L, because their output resistance dropped where the output sits high when hot.
+   The loop gain now stays between 1250 and 1480, and the factor leaves 0.015 K at tt and 0.021 K at
+   ff_hot. The loads keep their length, so their flicker noise stays where it was (10.9 uV at the
+   input against 11.3 uV). The nulling resistor went from 2.7 to 4 kOhm to keep the phase margin
+   with the larger M6, and the margin is 61 deg at ff_hot. Figures from ``loop_filter`` in
+   signoff/blocks.toml at the four corners, and ``noise_filter`` at tt, on the schematic, before and
+   after the change.
+
+Switch resistance against the filter's input
+   The deadband switch (nMOS W = 2 um) and a demodulator switch (W = 40 um, L = 0.5 um) in series
+   had 524 to 885 Ohm from -40 to 125 C at tt and 692 to 1292 Ohm at ss, against the 74.45 kOhm of
+   R1 + R4. That drift alone left 0.14 K after the fit at tt and 0.22 K at ss. The deadband switch
+   is now nMOS W = 16 um in four fingers with pMOS W = 8 um in two, and the demodulator switches are
+   W = 60 um at L = 0.15 um. The short length does not leak, because an open demodulator switch has
+   its gate at least 0.3 V below both ends (below 1 pA at 125 C). The path now has 73 to 115 Ohm at
+   tt and 96 to 167 Ohm at ss, and leaves 0.013 K and 0.026 K, most of it from the deadband switch.
+   Figures from ``switch_path`` in signoff/blocks.toml at the four corners, on the schematic.
+
+   The wider deadband switch holds about 20 fF of channel at each pass edge. The two sides inject
+   nearly the same charge, and their difference (about 6 fC per edge at 125 C) is 0.04% of the 15 pC
+   of signal charge in a half period. It depends on the gate capacitance and the signal, not on the
+   threshold, so it hardly drifts with temperature. The preamplifier's phase margins moved by at
+   most 0.5 deg (``loop_preamp``, four corners). The switches and the filter's larger loop gain
+   raised the filter's gain by 0.86% at 27 C at tt, so R2 is now 148.9 kOhm.
+
+Common-mode ringing in the filter's first stage
+   Before CCMA and CCMB were added, the whole channel with the new loads read 6.1% low at tt with 96
+   mV of ripple (``function``, tt, schematic), because the filter's output common mode swung from
+   rail to rail at about 60 kHz. The filter alone did the same after hold, and its output common
+   mode had not settled 134 us later (``filter_hold``, tt). The loads' gates sit behind RCA and RCB
+   (1 MOhm), so the first stage's common-mode loop has one pole at the gates and another at a1 and
+   a2. The larger loads and M6 lowered its phase margin from 33 to 20 deg. The filter also latches
+   in hold, because its inputs float and its inputs and outputs go to VDD, and on the way out of
+   that state the loop fell into a limit cycle. A 5 pF MIM capacitor across each of RCA and RCB
+   (CCMA, CCMB) lets the gates follow a common-mode step at once, and the margin is now 82 deg at
+   every corner (``first_stage_cm_pm_deg`` of ``loop_filter``). The latched state in hold is older
+   than this change and remains. Leaving it now takes 24 us at tt and 37 us at ss_cold until the
+   output common mode is within 20 mV, against 13 us at tt before the change (``filter_hold``,
+   schematic).
 
 Timing logic in the whole channel
 ---------------------------------

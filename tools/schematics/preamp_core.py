@@ -96,9 +96,11 @@ fet("nfet_01v8", "MNRBN", "outp", "rb_en", "rbn", "VSS", 0.42, 0.15, 1, "as MNRB
 
 # deadband switches
 STANDARD = ("nfet_01v8", "pfet_01v8")
-tgate("DBP", "outp", "OUTP_PRE", "pass_on", "pass_n", (2, 1, 4, 1), STANDARD, (0.15, 0.15),
-      "deadband switch, R_on of a few hundred Ohm against the filter's 74 kOhm input", HALF)
-tgate("DBN", "outn", "OUTN_PRE", "pass_on", "pass_n", (2, 1, 4, 1), STANDARD, (0.15, 0.15),
+DEADBAND = (16, 4, 8, 2)  # nMOS W, nf, pMOS W, nf
+tgate("DBP", "outp", "OUTP_PRE", "pass_on", "pass_n", DEADBAND, STANDARD, (0.15, 0.15),
+      "deadband switch, R_on 45 to 135 Ohm over corners and temperature, against 74 kOhm",
+      "pMOS half, below threshold at the 0.3 to 0.6 V it carries")
+tgate("DBN", "outn", "OUTN_PRE", "pass_on", "pass_n", DEADBAND, STANDARD, (0.15, 0.15),
       "as MNDBP", "as MPDBP")
 
 # Ideal capacitors stand in for the wire load until the layout is extracted.
