@@ -522,7 +522,7 @@ C {lab_pin.sym} 380 3000 0 0 {name=l244 lab=rb_en}
 C {lab_pin.sym} 420 3030 0 1 {name=l245 lab=rbn}
 C {lab_pin.sym} 420 3000 0 1 {name=l246 lab=VSS}
 T {as MNRBP} 440 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MNDBP L=0.15 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MNDBP L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -530,8 +530,8 @@ C {lab_pin.sym} 820 2970 0 1 {name=l247 lab=outp}
 C {lab_pin.sym} 780 3000 0 0 {name=l248 lab=pass_on}
 C {lab_pin.sym} 820 3030 0 1 {name=l249 lab=OUTP_PRE}
 C {lab_pin.sym} 820 3000 0 1 {name=l250 lab=VSS}
-T {deadband switch, R_on of a few hundred Ohm against the filter's 74 kOhm input} 840 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MPDBP L=0.15 W=4 nf=1 mult=1
+T {deadband switch, R_on 45 to 135 Ohm over corners and temperature, against 74 kOhm} 840 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MPDBP L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -539,8 +539,8 @@ C {lab_pin.sym} 1220 3030 0 1 {name=l251 lab=outp}
 C {lab_pin.sym} 1180 3000 0 0 {name=l252 lab=pass_n}
 C {lab_pin.sym} 1220 2970 0 1 {name=l253 lab=OUTP_PRE}
 C {lab_pin.sym} 1220 3000 0 1 {name=l254 lab=VDD}
-T {pMOS half of the gate, twice the nMOS width} 1240 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=MNDBN L=0.15 W=2 nf=1 mult=1
+T {pMOS half, below threshold at the 0.3 to 0.6 V it carries} 1240 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=MNDBN L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -549,7 +549,7 @@ C {lab_pin.sym} 1580 3000 0 0 {name=l256 lab=pass_on}
 C {lab_pin.sym} 1620 3030 0 1 {name=l257 lab=OUTN_PRE}
 C {lab_pin.sym} 1620 3000 0 1 {name=l258 lab=VSS}
 T {as MNDBP} 1640 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3000 0 0 {name=MPDBN L=0.15 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3000 0 0 {name=MPDBN L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
