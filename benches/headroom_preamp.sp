@@ -16,8 +16,8 @@ vpasson pass_on 0 0
 vpassn pass_n 0 {vdd}
 xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 * the filter's input network as the next stage (keep equal to cells/filter.sch)
-xmsp outp_pre vdd dp 0 sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xmsn outn_pre vdd dn 0 sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmsp outp_pre vdd dp 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xmsn outn_pre vdd dn 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xr1p dp yp 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=64.51 mult=1 m=1
 xr1n dn yn 0 sky130_fd_pr__res_high_po_0p69 W=0.69 L=64.51 mult=1 m=1
 xc3 yp yn sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=15 m=15

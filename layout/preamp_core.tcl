@@ -17,7 +17,7 @@ set size(MNCMD)  {nfet_01v8_lvt    4      1.0    1}
 set size(MNCMR)  {nfet_01v8_lvt    4      1.0    1}
 set size(MNRB)   {nfet_01v8        0.42   0.15   1}
 set size(CH)     {nfet_01v8_lvt    16     0.15   4    pfet_01v8_lvt        32    0.35   8}
-set size(DB)     {nfet_01v8        2      0.15   1    pfet_01v8            4     0.15   1}
+set size(DB)     {nfet_01v8        16     0.15   4    pfet_01v8            8     0.15   2}
 # capacitors: side of a square MIM unit
 set size(CUNIT)  15.65
 set size(CC)     14.0
