@@ -56,8 +56,9 @@ while k < 6
   let f2 = -1
   meas tran w1 trig v(ph1) val=$&half fall=2 targ v(pass) val=$&half rise=3
   meas tran w2 trig v(ph2) val=$&half fall=1 targ v(pass) val=$&half rise=2
-  meas tran f1 trig v(ph1) val=$&half fall=2 targ v(pass) val=$&half fall=2
-  meas tran f2 trig v(ph2) val=$&half fall=1 targ v(pass) val=$&half fall=1
+* pass is high in hold, so its first fall is at the end of hold
+  meas tran f1 trig v(ph1) val=$&half fall=2 targ v(pass) val=$&half fall=3
+  meas tran f2 trig v(ph2) val=$&half fall=1 targ v(pass) val=$&half fall=2
   meas tran vt avg v(xdut.vth) from=6u to=9u
   if w1 < 0 | w2 < 0 | f1 < 0 | f2 < 0
     let failures = failures + 1

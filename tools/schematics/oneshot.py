@@ -5,7 +5,11 @@ PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "ph1"), ("in", "ph2"), ("in", "hol
          ("out", "pass")]
 
 N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
-TIMING_R_L = 80.6
+# R_t in short segments: each has one end contact of about 409 Ohm with no temperature
+# coefficient, so the contacts take 43% of R_t and cut its drift from the body's 514 ppm/K to
+# about 290 ppm/K.
+TIMING_R_SEGMENTS = 43
+TIMING_R_SEGMENT_L = 0.84
 TIMING_C_SIDE = 34.33
 
 sheet = Sheet("oneshot", PORTS, **FILTER)
@@ -44,7 +48,11 @@ fet(PL, "MB1", "vth", "ibias", "VDD", "VDD", 10, 2, "threshold copy, matched to 
 fet(PL, "MB2", "ramp", "ibias", "VDD", "VDD", 10, 2, "ramp copy, matched to MB1")
 fet(PL, "MB3", "ctail", "ibias", "VDD", "VDD", 20, 2, "comparator tail, 20 uA")
 fet(PL, "MB4", "co2", "ibias", "VDD", "VDD", 20, 2, "second stage load, 20 uA")
-sheet.resistor("RT", "vth", "VSS", "VSS", TIMING_R_L, note="R_t, fixed width as the bias resistor")
+for i in range(TIMING_R_SEGMENTS):
+    top = "vth" if i == 0 else "rt%d" % i
+    bottom = "VSS" if i == TIMING_R_SEGMENTS - 1 else "rt%d" % (i + 1)
+    sheet.resistor("RT%d" % (i + 1), top, bottom, "VSS", TIMING_R_SEGMENT_L,
+                   note="R_t, 43 segments in series, 40.5 kOhm at 27 C" if i == 0 else "")
 sheet.capacitor("CT", "ramp", "VSS", TIMING_C_SIDE, TIMING_C_SIDE, note="C_t, sets t_d = R_t C_t")
 # Ideal capacitors stand in for the wire load until the layout is extracted.
 sheet.wire_load("CWRAMP", "ramp", "VSS", "10f", "estimated wire load, removed once extracted")
@@ -78,7 +86,7 @@ nand("A2", "p2", "p1d", "a2", "phase 2 start")
 nand("E", "a1", "a2", "edge", "edge pulse, high in hold too")
 nor("Q", ["edge", "holdb", "qn"], "q", "reset-dominant latch")
 nor("QN", ["trip", "q"], "qn", "latch set by the trip")
-inv("O1", "q", "qb", 1, 2)
+nor("O1", ["q", "holdb"], "qb", "pass is high in hold, so the filter's input is never left floating")
 inv("O2", "qb", "pass", 2, 4, note="drives the gate pair, about 50 fF")
 
 # The ramp reset turns off at once with pass and on a few ns after it, so that the trip pulse completes.
