@@ -14,15 +14,16 @@ def chopped_gains(log_text):
     """Gain factors over Cin/Cfb at each temperature, with the pulses and without them.
 
     Run 2i is temperature i with the pulses and run 2i + 1 without. Each run gives its output at
-    the end of twelve half periods as a deviation from 4 x level in ppm. Consecutive half periods
-    have opposite signs, so the mean of the last two drops the outputs' DC level.
+    the end of twelve half periods as a deviation from 4 x level in ppm. The outputs' DC error adds
+    to one half period and takes from the next, and decays between them, so the last three give
+    the gain with that error removed.
     """
     names = [f"deviation_{k}_{j}" for k in range(2 * len(TEMPS_C)) for j in range(1, SAMPLES + 1)]
     figures = measure.parse_figures(log_text, names)
     gains = {}
     for k in range(2 * len(TEMPS_C)):
-        last = [figures[f"deviation_{k}_{j}"] for j in (SAMPLES - 1, SAMPLES)]
-        gains[k] = 1 + 1e-6 * sum(last) / 2
+        samples = [1 + 1e-6 * figures[f"deviation_{k}_{j}"] for j in range(1, SAMPLES + 1)]
+        gains[k] = measure.alternating_limit(samples)[0]
     with_pulses = {t: gains[2 * i] for i, t in enumerate(TEMPS_C)}
     without = {t: gains[2 * i + 1] for i, t in enumerate(TEMPS_C)}
     return with_pulses, without

@@ -347,7 +347,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2400 1200 0 0 {name=MNBPB L=0.15 W=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1170 0 1 {name=l147 lab=bp}
+C {lab_pin.sym} 2420 1170 0 1 {name=l147 lab=bp_early}
 C {lab_pin.sym} 2380 1200 0 0 {name=l148 lab=bp_n}
 C {lab_pin.sym} 2420 1230 0 1 {name=l149 lab=VSS}
 C {lab_pin.sym} 2420 1200 0 1 {name=l150 lab=VSS}
@@ -356,225 +356,270 @@ C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MPBPB L=0.15 W=1.0 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1230 0 1 {name=l151 lab=bp}
+C {lab_pin.sym} 2820 1230 0 1 {name=l151 lab=bp_early}
 C {lab_pin.sym} 2780 1200 0 0 {name=l152 lab=bp_n}
 C {lab_pin.sym} 2820 1170 0 1 {name=l153 lab=VDD}
 C {lab_pin.sym} 2820 1200 0 1 {name=l154 lab=VDD}
 T {twice the nMOS width for equal edges} 2840 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNBPD1 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MNBPW1 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l155 lab=q1}
-C {lab_pin.sym} -20 1500 0 0 {name=l156 lab=bp}
+C {lab_pin.sym} 20 1470 0 1 {name=l155 lab=w1}
+C {lab_pin.sym} -20 1500 0 0 {name=l156 lab=bp_early}
 C {lab_pin.sym} 20 1530 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l158 lab=VSS}
-T {pulse delay about 2 ns} 40 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPBPD1 L=0.15 W=1.0 nf=1 mult=1
+T {delay: 0.69 R C, about 45 ns} 40 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1500 0 0 {name=MPBPW1 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 1 {name=l159 lab=q1}
-C {lab_pin.sym} 380 1500 0 0 {name=l160 lab=bp}
+C {lab_pin.sym} 420 1530 0 1 {name=l159 lab=w1}
+C {lab_pin.sym} 380 1500 0 0 {name=l160 lab=bp_early}
 C {lab_pin.sym} 420 1470 0 1 {name=l161 lab=VDD}
 C {lab_pin.sym} 420 1500 0 1 {name=l162 lab=VDD}
 T {twice the nMOS width for equal edges} 440 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=RPD W=0.35 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 1470 0 0 {name=l163 lab=q1}
-C {lab_pin.sym} 800 1530 0 0 {name=l164 lab=q2}
+C {sky130_fd_pr/res_high_po.sym} 800 1500 0 0 {name=RPW W=0.35 L=112 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1470 0 0 {name=l163 lab=w1}
+C {lab_pin.sym} 800 1530 0 0 {name=l164 lab=w2}
 C {lab_pin.sym} 780 1500 0 0 {name=l165 lab=VSS}
-T {21 kOhm with 0.1 pF} 840 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CPD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l166 lab=q2}
+T {125 kOhm with 0.5 pF} 840 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CPW model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 0 {name=l166 lab=w2}
 C {lab_pin.sym} 1200 1530 0 0 {name=l167 lab=VSS}
-T {0.1 pF} 1240 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MNBPD2 L=0.15 W=0.5 nf=1 mult=1
+T {0.5 pF} 1240 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MNBPW2 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1470 0 1 {name=l168 lab=q3}
-C {lab_pin.sym} 1580 1500 0 0 {name=l169 lab=q2}
+C {lab_pin.sym} 1620 1470 0 1 {name=l168 lab=bp}
+C {lab_pin.sym} 1580 1500 0 0 {name=l169 lab=w2}
 C {lab_pin.sym} 1620 1530 0 1 {name=l170 lab=VSS}
 C {lab_pin.sym} 1620 1500 0 1 {name=l171 lab=VSS}
-T {logic inverter, near minimum} 1640 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MPBPD2 L=0.15 W=1.0 nf=1 mult=1
+T {squares the RC edge} 1640 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1500 0 0 {name=MPBPW2 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1530 0 1 {name=l172 lab=q3}
-C {lab_pin.sym} 1980 1500 0 0 {name=l173 lab=q2}
+C {lab_pin.sym} 2020 1530 0 1 {name=l172 lab=bp}
+C {lab_pin.sym} 1980 1500 0 0 {name=l173 lab=w2}
 C {lab_pin.sym} 2020 1470 0 1 {name=l174 lab=VDD}
 C {lab_pin.sym} 2020 1500 0 1 {name=l175 lab=VDD}
 T {twice the nMOS width for equal edges} 2040 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MNBPD3 L=0.15 W=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1500 0 0 {name=MNBPD1 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1470 0 1 {name=l176 lab=q4}
-C {lab_pin.sym} 2380 1500 0 0 {name=l177 lab=q3}
+C {lab_pin.sym} 2420 1470 0 1 {name=l176 lab=q1}
+C {lab_pin.sym} 2380 1500 0 0 {name=l177 lab=bp}
 C {lab_pin.sym} 2420 1530 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 2420 1500 0 1 {name=l179 lab=VSS}
-T {logic inverter, near minimum} 2440 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1500 0 0 {name=MPBPD3 L=0.15 W=1.0 nf=1 mult=1
+T {pulse delay about 2 ns} 2440 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1500 0 0 {name=MPBPD1 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1530 0 1 {name=l180 lab=q4}
-C {lab_pin.sym} 2780 1500 0 0 {name=l181 lab=q3}
+C {lab_pin.sym} 2820 1530 0 1 {name=l180 lab=q1}
+C {lab_pin.sym} 2780 1500 0 0 {name=l181 lab=bp}
 C {lab_pin.sym} 2820 1470 0 1 {name=l182 lab=VDD}
 C {lab_pin.sym} 2820 1500 0 1 {name=l183 lab=VDD}
 T {twice the nMOS width for equal edges} 2840 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=MNPLSA L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=RPD W=0.35 L=18 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l184 lab=q1}
+C {lab_pin.sym} 0 1830 0 0 {name=l185 lab=q2}
+C {lab_pin.sym} -20 1800 0 0 {name=l186 lab=VSS}
+T {21 kOhm with 0.1 pF} 40 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CPD model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 0 {name=l187 lab=q2}
+C {lab_pin.sym} 400 1830 0 0 {name=l188 lab=VSS}
+T {0.1 pF} 440 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1800 0 0 {name=MNBPD2 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l184 lab=pulse_n}
-C {lab_pin.sym} -20 1800 0 0 {name=l185 lab=bp}
-C {lab_pin.sym} 20 1830 0 1 {name=l186 lab=xpls}
-C {lab_pin.sym} 20 1800 0 1 {name=l187 lab=VSS}
-T {low for t_p after the rising edge} 40 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MNPLSB L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 1770 0 1 {name=l188 lab=xpls}
-C {lab_pin.sym} 380 1800 0 0 {name=l189 lab=q4}
-C {lab_pin.sym} 420 1830 0 1 {name=l190 lab=VSS}
-C {lab_pin.sym} 420 1800 0 1 {name=l191 lab=VSS}
-T {series nMOS of the NAND} 440 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 1800 0 0 {name=MPPLSA L=0.15 W=1.0 nf=1 mult=1
+C {lab_pin.sym} 820 1770 0 1 {name=l189 lab=q3}
+C {lab_pin.sym} 780 1800 0 0 {name=l190 lab=q2}
+C {lab_pin.sym} 820 1830 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 820 1800 0 1 {name=l192 lab=VSS}
+T {logic inverter, near minimum} 840 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MPBPD2 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1830 0 1 {name=l192 lab=pulse_n}
-C {lab_pin.sym} 780 1800 0 0 {name=l193 lab=bp}
-C {lab_pin.sym} 820 1770 0 1 {name=l194 lab=VDD}
-C {lab_pin.sym} 820 1800 0 1 {name=l195 lab=VDD}
-T {NAND pull-up, 1 um} 840 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1800 0 0 {name=MPPLSB L=0.15 W=1.0 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1830 0 1 {name=l196 lab=pulse_n}
-C {lab_pin.sym} 1180 1800 0 0 {name=l197 lab=q4}
-C {lab_pin.sym} 1220 1770 0 1 {name=l198 lab=VDD}
-C {lab_pin.sym} 1220 1800 0 1 {name=l199 lab=VDD}
-T {NAND pull-up, 1 um} 1240 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MNHLD L=0.15 W=0.5 nf=1 mult=1
+C {lab_pin.sym} 1220 1830 0 1 {name=l193 lab=q3}
+C {lab_pin.sym} 1180 1800 0 0 {name=l194 lab=q2}
+C {lab_pin.sym} 1220 1770 0 1 {name=l195 lab=VDD}
+C {lab_pin.sym} 1220 1800 0 1 {name=l196 lab=VDD}
+T {twice the nMOS width for equal edges} 1240 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1800 0 0 {name=MNBPD3 L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 1770 0 1 {name=l200 lab=hold_n}
-C {lab_pin.sym} 1580 1800 0 0 {name=l201 lab=hold}
-C {lab_pin.sym} 1620 1830 0 1 {name=l202 lab=VSS}
-C {lab_pin.sym} 1620 1800 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 1620 1770 0 1 {name=l197 lab=q4}
+C {lab_pin.sym} 1580 1800 0 0 {name=l198 lab=q3}
+C {lab_pin.sym} 1620 1830 0 1 {name=l199 lab=VSS}
+C {lab_pin.sym} 1620 1800 0 1 {name=l200 lab=VSS}
 T {logic inverter, near minimum} 1640 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=MPHLD L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1800 0 0 {name=MPBPD3 L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 1830 0 1 {name=l204 lab=hold_n}
-C {lab_pin.sym} 1980 1800 0 0 {name=l205 lab=hold}
-C {lab_pin.sym} 2020 1770 0 1 {name=l206 lab=VDD}
-C {lab_pin.sym} 2020 1800 0 1 {name=l207 lab=VDD}
+C {lab_pin.sym} 2020 1830 0 1 {name=l201 lab=q4}
+C {lab_pin.sym} 1980 1800 0 0 {name=l202 lab=q3}
+C {lab_pin.sym} 2020 1770 0 1 {name=l203 lab=VDD}
+C {lab_pin.sym} 2020 1800 0 1 {name=l204 lab=VDD}
 T {twice the nMOS width for equal edges} 2040 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MNRBEA L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1800 0 0 {name=MNPLSA L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 1770 0 1 {name=l208 lab=rb_en}
-C {lab_pin.sym} 2380 1800 0 0 {name=l209 lab=pulse_n}
-C {lab_pin.sym} 2420 1830 0 1 {name=l210 lab=xrbe}
-C {lab_pin.sym} 2420 1800 0 1 {name=l211 lab=VSS}
-T {R_b switch on for the pulse or in hold} 2440 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1800 0 0 {name=MNRBEB L=0.15 W=1.0 nf=1 mult=1
+C {lab_pin.sym} 2420 1770 0 1 {name=l205 lab=pulse_n}
+C {lab_pin.sym} 2380 1800 0 0 {name=l206 lab=bp}
+C {lab_pin.sym} 2420 1830 0 1 {name=l207 lab=xpls}
+C {lab_pin.sym} 2420 1800 0 1 {name=l208 lab=VSS}
+T {low for t_p after the rising edge} 2440 1840 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 1800 0 0 {name=MNPLSB L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2820 1770 0 1 {name=l212 lab=xrbe}
-C {lab_pin.sym} 2780 1800 0 0 {name=l213 lab=hold_n}
-C {lab_pin.sym} 2820 1830 0 1 {name=l214 lab=VSS}
-C {lab_pin.sym} 2820 1800 0 1 {name=l215 lab=VSS}
+C {lab_pin.sym} 2820 1770 0 1 {name=l209 lab=xpls}
+C {lab_pin.sym} 2780 1800 0 0 {name=l210 lab=q4}
+C {lab_pin.sym} 2820 1830 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} 2820 1800 0 1 {name=l212 lab=VSS}
 T {series nMOS of the NAND} 2840 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MPRBEA L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=MPPLSA L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2130 0 1 {name=l216 lab=rb_en}
-C {lab_pin.sym} -20 2100 0 0 {name=l217 lab=pulse_n}
-C {lab_pin.sym} 20 2070 0 1 {name=l218 lab=VDD}
-C {lab_pin.sym} 20 2100 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 20 2130 0 1 {name=l213 lab=pulse_n}
+C {lab_pin.sym} -20 2100 0 0 {name=l214 lab=bp}
+C {lab_pin.sym} 20 2070 0 1 {name=l215 lab=VDD}
+C {lab_pin.sym} 20 2100 0 1 {name=l216 lab=VDD}
 T {NAND pull-up, 1 um} 40 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MPRBEB L=0.15 W=1.0 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 2100 0 0 {name=MPPLSB L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2130 0 1 {name=l220 lab=rb_en}
-C {lab_pin.sym} 380 2100 0 0 {name=l221 lab=hold_n}
-C {lab_pin.sym} 420 2070 0 1 {name=l222 lab=VDD}
-C {lab_pin.sym} 420 2100 0 1 {name=l223 lab=VDD}
+C {lab_pin.sym} 420 2130 0 1 {name=l217 lab=pulse_n}
+C {lab_pin.sym} 380 2100 0 0 {name=l218 lab=q4}
+C {lab_pin.sym} 420 2070 0 1 {name=l219 lab=VDD}
+C {lab_pin.sym} 420 2100 0 1 {name=l220 lab=VDD}
 T {NAND pull-up, 1 um} 440 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MNPSA L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 2100 0 0 {name=MNHLD L=0.15 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2070 0 1 {name=l224 lab=pass_n}
-C {lab_pin.sym} 780 2100 0 0 {name=l225 lab=pass}
-C {lab_pin.sym} 820 2130 0 1 {name=l226 lab=VSS}
-C {lab_pin.sym} 820 2100 0 1 {name=l227 lab=VSS}
-T {deadband switch driver} 840 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=MPPSA L=0.15 W=2 nf=1 mult=1
+C {lab_pin.sym} 820 2070 0 1 {name=l221 lab=hold_n}
+C {lab_pin.sym} 780 2100 0 0 {name=l222 lab=hold}
+C {lab_pin.sym} 820 2130 0 1 {name=l223 lab=VSS}
+C {lab_pin.sym} 820 2100 0 1 {name=l224 lab=VSS}
+T {logic inverter, near minimum} 840 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=MPHLD L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 2130 0 1 {name=l228 lab=pass_n}
-C {lab_pin.sym} 1180 2100 0 0 {name=l229 lab=pass}
-C {lab_pin.sym} 1220 2070 0 1 {name=l230 lab=VDD}
-C {lab_pin.sym} 1220 2100 0 1 {name=l231 lab=VDD}
+C {lab_pin.sym} 1220 2130 0 1 {name=l225 lab=hold_n}
+C {lab_pin.sym} 1180 2100 0 0 {name=l226 lab=hold}
+C {lab_pin.sym} 1220 2070 0 1 {name=l227 lab=VDD}
+C {lab_pin.sym} 1220 2100 0 1 {name=l228 lab=VDD}
 T {twice the nMOS width for equal edges} 1240 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=MNPSB L=0.15 W=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=MNRBEA L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2070 0 1 {name=l232 lab=pass_on}
-C {lab_pin.sym} 1580 2100 0 0 {name=l233 lab=pass_n}
-C {lab_pin.sym} 1620 2130 0 1 {name=l234 lab=VSS}
-C {lab_pin.sym} 1620 2100 0 1 {name=l235 lab=VSS}
-T {logic inverter, near minimum} 1640 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2100 0 0 {name=MPPSB L=0.15 W=2 nf=1 mult=1
+C {lab_pin.sym} 1620 2070 0 1 {name=l229 lab=rb_en}
+C {lab_pin.sym} 1580 2100 0 0 {name=l230 lab=pulse_n}
+C {lab_pin.sym} 1620 2130 0 1 {name=l231 lab=xrbe}
+C {lab_pin.sym} 1620 2100 0 1 {name=l232 lab=VSS}
+T {R_b switch on for the pulse or in hold} 1640 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 2100 0 0 {name=MNRBEB L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 2070 0 1 {name=l233 lab=xrbe}
+C {lab_pin.sym} 1980 2100 0 0 {name=l234 lab=hold_n}
+C {lab_pin.sym} 2020 2130 0 1 {name=l235 lab=VSS}
+C {lab_pin.sym} 2020 2100 0 1 {name=l236 lab=VSS}
+T {series nMOS of the NAND} 2040 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 2100 0 0 {name=MPRBEA L=0.15 W=1.0 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2130 0 1 {name=l236 lab=pass_on}
-C {lab_pin.sym} 1980 2100 0 0 {name=l237 lab=pass_n}
-C {lab_pin.sym} 2020 2070 0 1 {name=l238 lab=VDD}
-C {lab_pin.sym} 2020 2100 0 1 {name=l239 lab=VDD}
-T {twice the nMOS width for equal edges} 2040 2140 0 0 0.15 0.15 {}
-C {capa.sym} 2400 2100 0 0 {name=CWEN1 m=1 value=30f}
-C {lab_pin.sym} 2400 2070 0 0 {name=l240 lab=en1}
-C {lab_pin.sym} 2400 2130 0 0 {name=l241 lab=VSS}
-T {estimated route into the drawn core} 2440 2140 0 0 0.15 0.15 {}
-C {capa.sym} 2800 2100 0 0 {name=CWEN1N m=1 value=30f}
-C {lab_pin.sym} 2800 2070 0 0 {name=l242 lab=en1_n}
-C {lab_pin.sym} 2800 2130 0 0 {name=l243 lab=VSS}
-T {estimated route into the drawn core} 2840 2140 0 0 0.15 0.15 {}
-C {capa.sym} 0 2400 0 0 {name=CWEN2 m=1 value=30f}
-C {lab_pin.sym} 0 2370 0 0 {name=l244 lab=en2}
-C {lab_pin.sym} 0 2430 0 0 {name=l245 lab=VSS}
-T {estimated route into the drawn core} 40 2440 0 0 0.15 0.15 {}
-C {capa.sym} 400 2400 0 0 {name=CWEN2N m=1 value=30f}
-C {lab_pin.sym} 400 2370 0 0 {name=l246 lab=en2_n}
-C {lab_pin.sym} 400 2430 0 0 {name=l247 lab=VSS}
-T {estimated route into the drawn core} 440 2440 0 0 0.15 0.15 {}
-C {capa.sym} 800 2400 0 0 {name=CWRBEN m=1 value=30f}
-C {lab_pin.sym} 800 2370 0 0 {name=l248 lab=rb_en}
-C {lab_pin.sym} 800 2430 0 0 {name=l249 lab=VSS}
-T {estimated route into the drawn core} 840 2440 0 0 0.15 0.15 {}
-C {capa.sym} 1200 2400 0 0 {name=CWPASSON m=1 value=30f}
-C {lab_pin.sym} 1200 2370 0 0 {name=l250 lab=pass_on}
-C {lab_pin.sym} 1200 2430 0 0 {name=l251 lab=VSS}
-T {estimated route into the drawn core} 1240 2440 0 0 0.15 0.15 {}
-C {capa.sym} 1600 2400 0 0 {name=CWPASSN m=1 value=30f}
-C {lab_pin.sym} 1600 2370 0 0 {name=l252 lab=pass_n}
-C {lab_pin.sym} 1600 2430 0 0 {name=l253 lab=VSS}
+C {lab_pin.sym} 2420 2130 0 1 {name=l237 lab=rb_en}
+C {lab_pin.sym} 2380 2100 0 0 {name=l238 lab=pulse_n}
+C {lab_pin.sym} 2420 2070 0 1 {name=l239 lab=VDD}
+C {lab_pin.sym} 2420 2100 0 1 {name=l240 lab=VDD}
+T {NAND pull-up, 1 um} 2440 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2100 0 0 {name=MPRBEB L=0.15 W=1.0 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2130 0 1 {name=l241 lab=rb_en}
+C {lab_pin.sym} 2780 2100 0 0 {name=l242 lab=hold_n}
+C {lab_pin.sym} 2820 2070 0 1 {name=l243 lab=VDD}
+C {lab_pin.sym} 2820 2100 0 1 {name=l244 lab=VDD}
+T {NAND pull-up, 1 um} 2840 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MNPSA L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l245 lab=pass_n}
+C {lab_pin.sym} -20 2400 0 0 {name=l246 lab=pass}
+C {lab_pin.sym} 20 2430 0 1 {name=l247 lab=VSS}
+C {lab_pin.sym} 20 2400 0 1 {name=l248 lab=VSS}
+T {deadband switch driver} 40 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2400 0 0 {name=MPPSA L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2430 0 1 {name=l249 lab=pass_n}
+C {lab_pin.sym} 380 2400 0 0 {name=l250 lab=pass}
+C {lab_pin.sym} 420 2370 0 1 {name=l251 lab=VDD}
+C {lab_pin.sym} 420 2400 0 1 {name=l252 lab=VDD}
+T {twice the nMOS width for equal edges} 440 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2400 0 0 {name=MNPSB L=0.15 W=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2370 0 1 {name=l253 lab=pass_on}
+C {lab_pin.sym} 780 2400 0 0 {name=l254 lab=pass_n}
+C {lab_pin.sym} 820 2430 0 1 {name=l255 lab=VSS}
+C {lab_pin.sym} 820 2400 0 1 {name=l256 lab=VSS}
+T {logic inverter, near minimum} 840 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2400 0 0 {name=MPPSB L=0.15 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2430 0 1 {name=l257 lab=pass_on}
+C {lab_pin.sym} 1180 2400 0 0 {name=l258 lab=pass_n}
+C {lab_pin.sym} 1220 2370 0 1 {name=l259 lab=VDD}
+C {lab_pin.sym} 1220 2400 0 1 {name=l260 lab=VDD}
+T {twice the nMOS width for equal edges} 1240 2440 0 0 0.15 0.15 {}
+C {capa.sym} 1600 2400 0 0 {name=CWEN1 m=1 value=30f}
+C {lab_pin.sym} 1600 2370 0 0 {name=l261 lab=en1}
+C {lab_pin.sym} 1600 2430 0 0 {name=l262 lab=VSS}
 T {estimated route into the drawn core} 1640 2440 0 0 0.15 0.15 {}
+C {capa.sym} 2000 2400 0 0 {name=CWEN1N m=1 value=30f}
+C {lab_pin.sym} 2000 2370 0 0 {name=l263 lab=en1_n}
+C {lab_pin.sym} 2000 2430 0 0 {name=l264 lab=VSS}
+T {estimated route into the drawn core} 2040 2440 0 0 0.15 0.15 {}
+C {capa.sym} 2400 2400 0 0 {name=CWEN2 m=1 value=30f}
+C {lab_pin.sym} 2400 2370 0 0 {name=l265 lab=en2}
+C {lab_pin.sym} 2400 2430 0 0 {name=l266 lab=VSS}
+T {estimated route into the drawn core} 2440 2440 0 0 0.15 0.15 {}
+C {capa.sym} 2800 2400 0 0 {name=CWEN2N m=1 value=30f}
+C {lab_pin.sym} 2800 2370 0 0 {name=l267 lab=en2_n}
+C {lab_pin.sym} 2800 2430 0 0 {name=l268 lab=VSS}
+T {estimated route into the drawn core} 2840 2440 0 0 0.15 0.15 {}
+C {capa.sym} 0 2700 0 0 {name=CWRBEN m=1 value=30f}
+C {lab_pin.sym} 0 2670 0 0 {name=l269 lab=rb_en}
+C {lab_pin.sym} 0 2730 0 0 {name=l270 lab=VSS}
+T {estimated route into the drawn core} 40 2740 0 0 0.15 0.15 {}
+C {capa.sym} 400 2700 0 0 {name=CWPASSON m=1 value=30f}
+C {lab_pin.sym} 400 2670 0 0 {name=l271 lab=pass_on}
+C {lab_pin.sym} 400 2730 0 0 {name=l272 lab=VSS}
+T {estimated route into the drawn core} 440 2740 0 0 0.15 0.15 {}
+C {capa.sym} 800 2700 0 0 {name=CWPASSN m=1 value=30f}
+C {lab_pin.sym} 800 2670 0 0 {name=l273 lab=pass_n}
+C {lab_pin.sym} 800 2730 0 0 {name=l274 lab=VSS}
+T {estimated route into the drawn core} 840 2740 0 0 0.15 0.15 {}

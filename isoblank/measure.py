@@ -211,3 +211,24 @@ def resistor_length_um(netlist_text, name):
     if not length > 0:
         raise ValueError(f"{name} has no length")
     return length
+
+
+def alternating_limit(samples):
+    """Level V of samples V + (-1)^j E r^j, from their last three.
+
+    The chopped output's magnitude at the end of successive half periods carries the outputs' DC
+    error with alternating sign, decaying by r each half period. Three samples give r and V, so the
+    DC error drops out even while it decays. Returns V and r.
+    """
+    values = list(samples)
+    if len(values) < 3:
+        raise ValueError("three samples are needed")
+    if not all(math.isfinite(v) for v in values):
+        raise ValueError("a sample is not finite")
+    u0, u1, u2 = values[-3:]
+    if u1 == u0:
+        return u1, 0.0
+    ratio = -(u2 - u1) / (u1 - u0)
+    if not 0 <= ratio <= 1.0 + 1e-9:
+        raise ValueError(f"the DC error does not decay as a chopped sequence (r = {ratio:g})")
+    return (u2 + ratio * u1) / (1 + ratio), ratio

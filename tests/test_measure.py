@@ -224,3 +224,28 @@ def test_resistor_length_from_a_netlist():
         measure.resistor_length_um(text, "R2P")
     with pytest.raises(ValueError):
         measure.resistor_length_um(text + text, "R1P")
+
+
+@pytest.mark.parametrize("ratio", [0.97, 0.5, 1.0])
+def test_alternating_limit_drops_a_decaying_dc_error(ratio):
+    level, error = 0.2891, 4e-3
+    samples = [level + (-1) ** j * error * ratio ** j for j in range(12)]
+    found, found_ratio = measure.alternating_limit(samples)
+    assert found == pytest.approx(level, abs=1e-12)
+    assert found_ratio == pytest.approx(ratio, rel=1e-9)
+    # the plain mean of the last two is off by about error (1 - r)/2
+    if 0.9 < ratio < 1:
+        assert abs((samples[-1] + samples[-2]) / 2 - level) > 1e-5
+
+
+def test_alternating_limit_of_a_steady_sequence():
+    assert measure.alternating_limit([0.3, 0.3, 0.3]) == (0.3, 0.0)
+
+
+def test_alternating_limit_refuses_garbled():
+    with pytest.raises(ValueError):
+        measure.alternating_limit([0.3, 0.31])
+    with pytest.raises(ValueError):
+        measure.alternating_limit([0.30, 0.31, 0.32])
+    with pytest.raises(ValueError):
+        measure.alternating_limit([0.3, math.nan, 0.3])

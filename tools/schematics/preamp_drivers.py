@@ -37,7 +37,13 @@ for k in ("1", "2"):
 
 # pulse former and hold level for R_b
 inv("BPA", "bias_pulse", "bp_n", note="input buffer")
-inv("BPB", "bp_n", "bp")
+inv("BPB", "bp_n", "bp_early")
+# The pulse waits about 45 ns, until the charge transfer after the phase edge has settled, so
+# that x is the static charge share and not a mix with the amplifier's slewing.
+inv("BPW1", "bp_early", "w1", note="delay: 0.69 R C, about 45 ns")
+resistor("RPW", "w1", "w2", "VSS", 112, "0.35", "125 kOhm with 0.5 pF")
+capacitor("CPW", "w2", "VSS", 15.65, 15.65, note="0.5 pF")
+inv("BPW2", "w2", "bp", note="squares the RC edge")
 inv("BPD1", "bp", "q1", note="pulse delay about 2 ns")
 resistor("RPD", "q1", "q2", "VSS", 18, "0.35", "21 kOhm with 0.1 pF")
 capacitor("CPD", "q2", "VSS", 7, 7, note="0.1 pF")
