@@ -21,7 +21,7 @@ Bph2 ph2 0 v = v(vdd) * max(1 - v(u1), v(uh))
 Bhold hold 0 v = v(vdd) * v(uh)
 Vbp bias_pulse 0 0
 
-Xdrivers vdd vss ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n rb_en_unused pass_on pass_n preamp_drivers
+Xdrivers vdd vss ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n eq eq_n rb_en_unused pass_on pass_n preamp_drivers
 Xoneshot vdd vss ph1 ph2 hold ibn_osh pass oneshot
 
 * Preamplifier core with R_b closed. Its amplifier outputs are held by the sources below at vcm_pre
@@ -29,7 +29,7 @@ Xoneshot vdd vss ph1 ph2 hold ibn_osh pass oneshot
 Vs1 s1 0 0.85
 Vs8 s8 0 0.85
 Vrben rb_en 0 {vdd}
-Xpre vdd vss s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibn_pre vcm_pre outp_pre outn_pre preamp_core
+Xpre vdd vss s1 s8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibn_pre vcm_pre outp_pre outn_pre preamp_core
 Vu2 u2 0 pulse(1 0 {thold + tph + 5n} 30n 30n {tph - 30n} {2*tph})
 Bon xpre.outn 0 v = {vdd/4} + {vd/2} * (2 * v(u2) - 1) * (1 - v(uh))
 Bop xpre.outp 0 v = {vdd/4} - {vd/2} * (2 * v(u2) - 1) * (1 - v(uh))

@@ -11,10 +11,12 @@ ven1 en1 0 {vdd}
 ven1n en1_n 0 0
 ven2 en2 0 {vdd}
 ven2n en2_n 0 0
+veq eq 0 0
+veqn eq_n 0 {vdd}
 vrben rb_en 0 {vdd}
 vpasson pass_on 0 0
 vpassn pass_n 0 {vdd}
-xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
+xdut vdd 0 s1 s8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 * the filter's input network as the next stage (keep equal to cells/filter.sch)
 xmsp outp_pre vdd dp 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmsn outn_pre vdd dn 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58

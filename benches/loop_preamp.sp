@@ -1,10 +1,11 @@
-preamp_core differential and common-mode loops in the normal, gap and hold states
+preamp_core differential and common-mode loops in the normal, gap, equalize and hold states
 
 * One fixture per state and excitation, all in one AC run. The differential loop gain is
 * the OTA's gain from its inputs (current injected there) times the feedback network's
 * return from its outputs (current injected there). The common-mode loop gain is G/(1-G),
 * where G is the closed-loop response of the output common mode to vcm_pre.
-.subckt loopfix vdd p1=0 p2=0 hd=0 ps=0 ig=0 io=0 ic=0 level=0
+.option rshunt=1e12
+.subckt loopfix vdd p1=0 p2=0 hd=0 ps=0 q=0 ig=0 io=0 ic=0 level=0
 ibias ibias 0 10u
 vcm vcm_pre 0 {vdd/4} ac {ic}
 * emitters at 0.9 V; source resistance is the emitter's re plus 1 kOhm of wiring
@@ -17,10 +18,12 @@ ven1 en1 0 {p1*vdd}
 ven1n en1_n 0 {(1-p1)*vdd}
 ven2 en2 0 {p2*vdd}
 ven2n en2_n 0 {(1-p2)*vdd}
+veq eq 0 {q*vdd}
+veqn eq_n 0 {(1-q)*vdd}
 vrben rb_en 0 {hd*vdd}
 vpasson pass_on 0 {ps*vdd}
 vpassn pass_n 0 {(1-ps)*vdd}
-xdut vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
+xdut vdd 0 s1 s8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 * the filter's input network as its next stage: demodulator switch, R1, C3 and R4 to the filter's
 * virtual ground at VDD/3 (keep the sizes equal to cells/filter.sch)
 xmsp outp_pre vdd dp 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -57,10 +60,14 @@ xnc vdd loopfix p1=1 ps=1 ic=1
 xgg vdd loopfix ig=1
 xgo vdd loopfix io=1
 xgc vdd loopfix ic=1
-* hold: both phases on, R_b closed, deadband switch off
-xhg vdd loopfix p1=1 p2=1 hd=1 ig=1
-xho vdd loopfix p1=1 p2=1 hd=1 io=1
-xhc vdd loopfix p1=1 p2=1 hd=1 ic=1
+* hold: both phases on, R_b closed, deadband switch on to the filter
+xhg vdd loopfix p1=1 p2=1 hd=1 ps=1 ig=1
+xho vdd loopfix p1=1 p2=1 hd=1 ps=1 io=1
+xhc vdd loopfix p1=1 p2=1 hd=1 ps=1 ic=1
+* equalize: both phases off, input plates shorted, deadband switch off
+xeg vdd loopfix q=1 ig=1
+xeo vdd loopfix q=1 io=1
+xec vdd loopfix q=1 ic=1
 
 .control
 * the gain-factor loop's vectors live in the const plot, which every analysis can read
@@ -77,59 +84,76 @@ let apart = 0
 save xng.xdut.vgp xng.xdut.vgn xng.xdut.outp xng.xdut.outn xno.xdut.vgp xno.xdut.vgn xno.xdut.outp xno.xdut.outn xnc.xdut.outp xnc.xdut.outn
 save xgg.xdut.vgp xgg.xdut.vgn xgg.xdut.outp xgg.xdut.outn xgo.xdut.vgp xgo.xdut.vgn xgo.xdut.outp xgo.xdut.outn xgc.xdut.outp xgc.xdut.outn
 save xhg.xdut.vgp xhg.xdut.vgn xhg.xdut.outp xhg.xdut.outn xho.xdut.vgp xho.xdut.vgn xho.xdut.outp xho.xdut.outn xhc.xdut.outp xhc.xdut.outn
+save xeg.xdut.vgp xeg.xdut.vgn xeg.xdut.outp xeg.xdut.outn xeo.xdut.vgp xeo.xdut.vgn xeo.xdut.outp xeo.xdut.outn xec.xdut.outp xec.xdut.outn
 ac dec 50 100 10g
 let fwd_n = (v(xng.xdut.outp) - v(xng.xdut.outn)) / (v(xng.xdut.vgp) - v(xng.xdut.vgn))
 let fwd_g = (v(xgg.xdut.outp) - v(xgg.xdut.outn)) / (v(xgg.xdut.vgp) - v(xgg.xdut.vgn))
 let fwd_h = (v(xhg.xdut.outp) - v(xhg.xdut.outn)) / (v(xhg.xdut.vgp) - v(xhg.xdut.vgn))
+let fwd_e = (v(xeg.xdut.outp) - v(xeg.xdut.outn)) / (v(xeg.xdut.vgp) - v(xeg.xdut.vgn))
 let t_n = -fwd_n * (v(xno.xdut.vgp) - v(xno.xdut.vgn)) / (v(xno.xdut.outp) - v(xno.xdut.outn))
 let t_g = -fwd_g * (v(xgo.xdut.vgp) - v(xgo.xdut.vgn)) / (v(xgo.xdut.outp) - v(xgo.xdut.outn))
 let t_h = -fwd_h * (v(xho.xdut.vgp) - v(xho.xdut.vgn)) / (v(xho.xdut.outp) - v(xho.xdut.outn))
+let t_e = -fwd_e * (v(xeo.xdut.vgp) - v(xeo.xdut.vgn)) / (v(xeo.xdut.outp) - v(xeo.xdut.outn))
 let g_n = (v(xnc.xdut.outp) + v(xnc.xdut.outn)) / 2
 let g_g = (v(xgc.xdut.outp) + v(xgc.xdut.outn)) / 2
 let g_h = (v(xhc.xdut.outp) + v(xhc.xdut.outn)) / 2
+let g_e = (v(xec.xdut.outp) + v(xec.xdut.outn)) / 2
 let c_n = g_n / (1 - g_n)
 let c_g = g_g / (1 - g_g)
 let c_h = g_h / (1 - g_h)
+let c_e = g_e / (1 - g_e)
 let tdb_n = db(t_n)
 let tdb_g = db(t_g)
 let tdb_h = db(t_h)
+let tdb_e = db(t_e)
 let cdb_n = db(c_n)
 let cdb_g = db(c_g)
 let cdb_h = db(c_h)
+let cdb_e = db(c_e)
 let tph_n = 180 / pi * cph(t_n)
 let tph_g = 180 / pi * cph(t_g)
 let tph_h = 180 / pi * cph(t_h)
+let tph_e = 180 / pi * cph(t_e)
 let cph_n = 180 / pi * cph(c_n)
 let cph_g = 180 / pi * cph(c_g)
 let cph_h = 180 / pi * cph(c_h)
+let cph_e = 180 / pi * cph(c_e)
 let fwd_db = db(fwd_n)
 let a0 = fwd_db[0]
 meas ac fu_n when tdb_n = 0 fall = 1
 meas ac fu_g when tdb_g = 0 fall = 1
 meas ac fu_h when tdb_h = 0 fall = 1
+meas ac fu_e when tdb_e = 0 fall = 1
 meas ac cfu_n when cdb_n = 0 fall = 1
 meas ac cfu_g when cdb_g = 0 fall = 1
 meas ac cfu_h when cdb_h = 0 fall = 1
+meas ac cfu_e when cdb_e = 0 fall = 1
 meas ac ph_n find tph_n at = fu_n
 meas ac ph_g find tph_g at = fu_g
 meas ac ph_h find tph_h at = fu_h
+meas ac ph_e find tph_e at = fu_e
 meas ac cph_un find cph_n at = cfu_n
 meas ac cph_ug find cph_g at = cfu_g
 meas ac cph_uh find cph_h at = cfu_h
+meas ac cph_ue find cph_e at = cfu_e
 let pm_normal_deg = 180 + ph_n - 360 * floor((ph_n + 180) / 360)
 let pm_gap_deg = 180 + ph_g - 360 * floor((ph_g + 180) / 360)
 let pm_hold_deg = 180 + ph_h - 360 * floor((ph_h + 180) / 360)
+let pm_equalize_deg = 180 + ph_e - 360 * floor((ph_e + 180) / 360)
 let cm_pm_normal_deg = 180 + cph_un - 360 * floor((cph_un + 180) / 360)
 let cm_pm_gap_deg = 180 + cph_ug - 360 * floor((cph_ug + 180) / 360)
 let cm_pm_hold_deg = 180 + cph_uh - 360 * floor((cph_uh + 180) / 360)
-let pm_deg = min(pm_normal_deg, min(pm_gap_deg, pm_hold_deg))
-let cm_pm_deg = min(cm_pm_normal_deg, min(cm_pm_gap_deg, cm_pm_hold_deg))
+let cm_pm_equalize_deg = 180 + cph_ue - 360 * floor((cph_ue + 180) / 360)
+let pm_deg = min(min(pm_normal_deg, pm_equalize_deg), min(pm_gap_deg, pm_hold_deg))
+let cm_pm_deg = min(min(cm_pm_normal_deg, cm_pm_equalize_deg), min(cm_pm_gap_deg, cm_pm_hold_deg))
 let fu_normal_mhz = fu_n / 1e6
 let fu_gap_mhz = fu_g / 1e6
 let fu_hold_mhz = fu_h / 1e6
+let fu_equalize_mhz = fu_e / 1e6
 let cm_fu_normal_mhz = cfu_n / 1e6
 let cm_fu_gap_mhz = cfu_g / 1e6
 let cm_fu_hold_mhz = cfu_h / 1e6
+let cm_fu_equalize_mhz = cfu_e / 1e6
 * closed-loop time constant from the low-frequency feedback factor and the OTA's GBW
 let fb_n = mag((v(xno.xdut.vgp) - v(xno.xdut.vgn)) / (v(xno.xdut.outp) - v(xno.xdut.outn)))
 let fwd_mag = mag(fwd_n)
@@ -142,16 +166,20 @@ echo "pm_deg = $&pm_deg"
 echo "pm_normal_deg = $&pm_normal_deg"
 echo "pm_gap_deg = $&pm_gap_deg"
 echo "pm_hold_deg = $&pm_hold_deg"
+echo "pm_equalize_deg = $&pm_equalize_deg"
 echo "fu_normal_mhz = $&fu_normal_mhz"
 echo "fu_gap_mhz = $&fu_gap_mhz"
 echo "fu_hold_mhz = $&fu_hold_mhz"
+echo "fu_equalize_mhz = $&fu_equalize_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "cm_pm_normal_deg = $&cm_pm_normal_deg"
 echo "cm_pm_gap_deg = $&cm_pm_gap_deg"
 echo "cm_pm_hold_deg = $&cm_pm_hold_deg"
+echo "cm_pm_equalize_deg = $&cm_pm_equalize_deg"
 echo "cm_fu_normal_mhz = $&cm_fu_normal_mhz"
 echo "cm_fu_gap_mhz = $&cm_fu_gap_mhz"
 echo "cm_fu_hold_mhz = $&cm_fu_hold_mhz"
+echo "cm_fu_equalize_mhz = $&cm_fu_equalize_mhz"
 echo "beta_normal = $&beta_n"
 echo "gbw_mhz = $&gbw_mhz"
 echo "tau_ns = $&tau_ns"

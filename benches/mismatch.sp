@@ -15,8 +15,8 @@ vbias_pulse bias_pulse 0 pulse(0 {vdd} {thold} 0.5n 0.5n {tclk-0.5n} {thalf})
 
 xbias vdd 0 ibn_pre ibn_osh ibn_flt iref_fe vcm_pre vcm_out bias
 xmirror vdd 0 iref_fe f1 f8 mirror
-xdrv vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n rb_en pass_on pass_n preamp_drivers
-xpre vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibn_pre vcm_pre outp_pre outn_pre preamp_core
+xdrv vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n preamp_drivers
+xpre vdd 0 s1 s8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibn_pre vcm_pre outp_pre outn_pre preamp_core
 xoneshot vdd 0 ph1 ph2 hold ibn_osh pass oneshot
 xfilter vdd 0 outn_pre outp_pre ph1 ph2 ibn_flt vcm_out outp outn filter
 

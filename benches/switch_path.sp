@@ -20,10 +20,12 @@ Ven1 en1 0 {vdd}
 Ven1n en1_n 0 0
 Ven2 en2 0 0
 Ven2n en2_n 0 {vdd}
+Veq eq 0 0
+Veqn eq_n 0 {vdd}
 Vrben rb_en 0 {vdd}
 Vpasson pass_on 0 {vdd}
 Vpassn pass_n 0 0
-Xpre vdd vss s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibn_pre vcm_pre outp_pre outn_pre preamp_core
+Xpre vdd vss s1 s8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibn_pre vcm_pre outp_pre outn_pre preamp_core
 Vop xpre.outp 0 dc {vdd/4 - vdiff/2} ac 0.5 180
 Von xpre.outn 0 dc {vdd/4 + vdiff/2} ac 0.5
 

@@ -13,13 +13,15 @@ C {ipin.sym} -400 -520 0 0 {name=p5 lab=en1}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=en1_n}
 C {ipin.sym} -400 -480 0 0 {name=p7 lab=en2}
 C {ipin.sym} -400 -460 0 0 {name=p8 lab=en2_n}
-C {ipin.sym} -400 -440 0 0 {name=p9 lab=rb_en}
-C {ipin.sym} -400 -420 0 0 {name=p10 lab=pass_on}
-C {ipin.sym} -400 -400 0 0 {name=p11 lab=pass_n}
-C {iopin.sym} -400 -380 0 0 {name=p12 lab=ibias}
-C {ipin.sym} -400 -360 0 0 {name=p13 lab=vcm_pre}
-C {opin.sym} -400 -340 0 0 {name=p14 lab=OUTP_PRE}
-C {opin.sym} -400 -320 0 0 {name=p15 lab=OUTN_PRE}
+C {ipin.sym} -400 -440 0 0 {name=p9 lab=eq}
+C {ipin.sym} -400 -420 0 0 {name=p10 lab=eq_n}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=rb_en}
+C {ipin.sym} -400 -380 0 0 {name=p12 lab=pass_on}
+C {ipin.sym} -400 -360 0 0 {name=p13 lab=pass_n}
+C {iopin.sym} -400 -340 0 0 {name=p14 lab=ibias}
+C {ipin.sym} -400 -320 0 0 {name=p15 lab=vcm_pre}
+C {opin.sym} -400 -300 0 0 {name=p16 lab=OUTP_PRE}
+C {opin.sym} -400 -280 0 0 {name=p17 lab=OUTN_PRE}
 T {Cap array, 10 units of 0.5 pF with dummies around. Row 1: A B a B A, row 2: B A b A B. A = Cin positive, B = Cin negative, a = Cfb positive, b = Cfb negative.} -400 -300 0 0 0.25 0.25 {}
 T {Cin and Cfb: top plate to the chopper and to the virtual ground respectively.} -400 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPBIAS L=0.5 W=10 nf=2 mult=1
@@ -292,269 +294,287 @@ C {lab_pin.sym} 2780 900 0 0 {name=l120 lab=en2_n}
 C {lab_pin.sym} 2820 870 0 1 {name=l121 lab=cinn}
 C {lab_pin.sym} 2820 900 0 1 {name=l122 lab=VDD}
 T {as MPCH2P} 2840 940 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CINP1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l123 lab=cinp}
-C {lab_pin.sym} 0 1230 0 0 {name=l124 lab=vgp}
-T {0.5 pF unit (W = L from 2 fF/um2 plus perimeter)} 40 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=CINP2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l125 lab=cinp}
-C {lab_pin.sym} 400 1230 0 0 {name=l126 lab=vgp}
-T {Cin unit, one of four per side} 440 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CINP3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l127 lab=cinp}
-C {lab_pin.sym} 800 1230 0 0 {name=l128 lab=vgp}
-T {Cin unit, one of four per side} 840 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CINP4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l129 lab=cinp}
-C {lab_pin.sym} 1200 1230 0 0 {name=l130 lab=vgp}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MNEQ L=0.15 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l123 lab=cinp}
+C {lab_pin.sym} -20 1200 0 0 {name=l124 lab=eq}
+C {lab_pin.sym} 20 1230 0 1 {name=l125 lab=cinn}
+C {lab_pin.sym} 20 1200 0 1 {name=l126 lab=VSS}
+T {plate short between the phases: half a chopper switch, Cin/2 settles in about 1 ns} 40 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MPEQ L=0.35 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 1230 0 1 {name=l127 lab=cinp}
+C {lab_pin.sym} 380 1200 0 0 {name=l128 lab=eq_n}
+C {lab_pin.sym} 420 1170 0 1 {name=l129 lab=cinn}
+C {lab_pin.sym} 420 1200 0 1 {name=l130 lab=VDD}
+T {pMOS half of the gate, twice the nMOS width} 440 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1200 0 0 {name=CINP1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l131 lab=cinp}
+C {lab_pin.sym} 800 1230 0 0 {name=l132 lab=vgp}
+T {0.5 pF unit (W = L from 2 fF/um2 plus perimeter)} 840 1240 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1200 0 0 {name=CINP2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l133 lab=cinp}
+C {lab_pin.sym} 1200 1230 0 0 {name=l134 lab=vgp}
 T {Cin unit, one of four per side} 1240 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CINN1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l131 lab=cinn}
-C {lab_pin.sym} 1600 1230 0 0 {name=l132 lab=vgn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1200 0 0 {name=CINP3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 0 {name=l135 lab=cinp}
+C {lab_pin.sym} 1600 1230 0 0 {name=l136 lab=vgp}
 T {Cin unit, one of four per side} 1640 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=CINN2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1170 0 0 {name=l133 lab=cinn}
-C {lab_pin.sym} 2000 1230 0 0 {name=l134 lab=vgn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1200 0 0 {name=CINP4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1170 0 0 {name=l137 lab=cinp}
+C {lab_pin.sym} 2000 1230 0 0 {name=l138 lab=vgp}
 T {Cin unit, one of four per side} 2040 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=CINN3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1170 0 0 {name=l135 lab=cinn}
-C {lab_pin.sym} 2400 1230 0 0 {name=l136 lab=vgn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1200 0 0 {name=CINN1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1170 0 0 {name=l139 lab=cinn}
+C {lab_pin.sym} 2400 1230 0 0 {name=l140 lab=vgn}
 T {Cin unit, one of four per side} 2440 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=CINN4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1170 0 0 {name=l137 lab=cinn}
-C {lab_pin.sym} 2800 1230 0 0 {name=l138 lab=vgn}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1200 0 0 {name=CINN2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1170 0 0 {name=l141 lab=cinn}
+C {lab_pin.sym} 2800 1230 0 0 {name=l142 lab=vgn}
 T {Cin unit, one of four per side} 2840 1240 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CFBP model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l139 lab=vgp}
-C {lab_pin.sym} 0 1530 0 0 {name=l140 lab=outn}
-T {Cfb, top plate on the virtual ground} 40 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CFBN model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 0 {name=l141 lab=vgn}
-C {lab_pin.sym} 400 1530 0 0 {name=l142 lab=outp}
-T {as CFBP} 440 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CDUM1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 800 1530 0 0 {name=l144 lab=VSS}
-T {dummy of the ring around the array, both plates on VSS} 840 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CDUM2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l145 lab=VSS}
-C {lab_pin.sym} 1200 1530 0 0 {name=l146 lab=VSS}
-T {dummy} 1240 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1500 0 0 {name=CDUM3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1470 0 0 {name=l147 lab=VSS}
-C {lab_pin.sym} 1600 1530 0 0 {name=l148 lab=VSS}
-T {dummy} 1640 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=CDUM4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1470 0 0 {name=l149 lab=VSS}
-C {lab_pin.sym} 2000 1530 0 0 {name=l150 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CINN3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l143 lab=cinn}
+C {lab_pin.sym} 0 1530 0 0 {name=l144 lab=vgn}
+T {Cin unit, one of four per side} 40 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CINN4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1470 0 0 {name=l145 lab=cinn}
+C {lab_pin.sym} 400 1530 0 0 {name=l146 lab=vgn}
+T {Cin unit, one of four per side} 440 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CFBP model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1470 0 0 {name=l147 lab=vgp}
+C {lab_pin.sym} 800 1530 0 0 {name=l148 lab=outn}
+T {Cfb, top plate on the virtual ground} 840 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1500 0 0 {name=CFBN model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1470 0 0 {name=l149 lab=vgn}
+C {lab_pin.sym} 1200 1530 0 0 {name=l150 lab=outp}
+T {as CFBP} 1240 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1500 0 0 {name=CDUM1 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1470 0 0 {name=l151 lab=VSS}
+C {lab_pin.sym} 1600 1530 0 0 {name=l152 lab=VSS}
+T {dummy of the ring around the array, both plates on VSS} 1640 1540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=CDUM2 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1470 0 0 {name=l153 lab=VSS}
+C {lab_pin.sym} 2000 1530 0 0 {name=l154 lab=VSS}
 T {dummy} 2040 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1500 0 0 {name=CDUM5 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1470 0 0 {name=l151 lab=VSS}
-C {lab_pin.sym} 2400 1530 0 0 {name=l152 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1500 0 0 {name=CDUM3 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1470 0 0 {name=l155 lab=VSS}
+C {lab_pin.sym} 2400 1530 0 0 {name=l156 lab=VSS}
 T {dummy} 2440 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1500 0 0 {name=CDUM6 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1470 0 0 {name=l153 lab=VSS}
-C {lab_pin.sym} 2800 1530 0 0 {name=l154 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1500 0 0 {name=CDUM4 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1470 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 2800 1530 0 0 {name=l158 lab=VSS}
 T {dummy} 2840 1540 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CDUM7 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 1770 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 0 1830 0 0 {name=l156 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1800 0 0 {name=CDUM5 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1770 0 0 {name=l159 lab=VSS}
+C {lab_pin.sym} 0 1830 0 0 {name=l160 lab=VSS}
 T {dummy} 40 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CDUM8 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 1770 0 0 {name=l157 lab=VSS}
-C {lab_pin.sym} 400 1830 0 0 {name=l158 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1800 0 0 {name=CDUM6 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 1770 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 400 1830 0 0 {name=l162 lab=VSS}
 T {dummy} 440 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1800 0 0 {name=CDUM9 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1770 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 800 1830 0 0 {name=l160 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1800 0 0 {name=CDUM7 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 1770 0 0 {name=l163 lab=VSS}
+C {lab_pin.sym} 800 1830 0 0 {name=l164 lab=VSS}
 T {dummy} 840 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=CDUM10 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1770 0 0 {name=l161 lab=VSS}
-C {lab_pin.sym} 1200 1830 0 0 {name=l162 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1800 0 0 {name=CDUM8 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1770 0 0 {name=l165 lab=VSS}
+C {lab_pin.sym} 1200 1830 0 0 {name=l166 lab=VSS}
 T {dummy} 1240 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1800 0 0 {name=CDUM11 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1600 1770 0 0 {name=l163 lab=VSS}
-C {lab_pin.sym} 1600 1830 0 0 {name=l164 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1800 0 0 {name=CDUM9 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1770 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 1600 1830 0 0 {name=l168 lab=VSS}
 T {dummy} 1640 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1800 0 0 {name=CDUM12 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1770 0 0 {name=l165 lab=VSS}
-C {lab_pin.sym} 2000 1830 0 0 {name=l166 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1800 0 0 {name=CDUM10 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1770 0 0 {name=l169 lab=VSS}
+C {lab_pin.sym} 2000 1830 0 0 {name=l170 lab=VSS}
 T {dummy} 2040 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1800 0 0 {name=CDUM13 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 1770 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 2400 1830 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1800 0 0 {name=CDUM11 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1770 0 0 {name=l171 lab=VSS}
+C {lab_pin.sym} 2400 1830 0 0 {name=l172 lab=VSS}
 T {dummy} 2440 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1800 0 0 {name=CDUM14 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 1770 0 0 {name=l169 lab=VSS}
-C {lab_pin.sym} 2800 1830 0 0 {name=l170 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1800 0 0 {name=CDUM12 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 1770 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 2800 1830 0 0 {name=l174 lab=VSS}
 T {dummy} 2840 1840 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CDUM15 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2070 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 0 2130 0 0 {name=l172 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2100 0 0 {name=CDUM13 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 2070 0 0 {name=l175 lab=VSS}
+C {lab_pin.sym} 0 2130 0 0 {name=l176 lab=VSS}
 T {dummy} 40 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2100 0 0 {name=CDUM16 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 400 2070 0 0 {name=l173 lab=VSS}
-C {lab_pin.sym} 400 2130 0 0 {name=l174 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2100 0 0 {name=CDUM14 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 2070 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 400 2130 0 0 {name=l178 lab=VSS}
 T {dummy} 440 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=CDUM17 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 2070 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 800 2130 0 0 {name=l176 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=CDUM15 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 2070 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 800 2130 0 0 {name=l180 lab=VSS}
 T {dummy} 840 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 0 {name=CDUM18 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1200 2070 0 0 {name=l177 lab=VSS}
-C {lab_pin.sym} 1200 2130 0 0 {name=l178 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2100 0 0 {name=CDUM16 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2070 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 1200 2130 0 0 {name=l182 lab=VSS}
 T {dummy} 1240 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2100 0 0 {name=RBP1 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 2070 0 0 {name=l179 lab=vgp}
-C {lab_pin.sym} 1600 2130 0 0 {name=l180 lab=rbp_1}
-C {lab_pin.sym} 1580 2100 0 0 {name=l181 lab=VSS}
-T {R_b 750 kOhm: 12 fF at each end, R_b C_p about 9 ns} 1640 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2100 0 0 {name=RBP2 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 2070 0 0 {name=l182 lab=rbp_1}
-C {lab_pin.sym} 2000 2130 0 0 {name=l183 lab=rbp_2}
-C {lab_pin.sym} 1980 2100 0 0 {name=l184 lab=VSS}
-T {ten series segments as drawn, so the bank is as tall as the cap array} 2040 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 2100 0 0 {name=RBP3 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 2070 0 0 {name=l185 lab=rbp_2}
-C {lab_pin.sym} 2400 2130 0 0 {name=l186 lab=rbp_3}
-C {lab_pin.sym} 2380 2100 0 0 {name=l187 lab=VSS}
-T {R_b segment} 2440 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 2100 0 0 {name=RBP4 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 2070 0 0 {name=l188 lab=rbp_3}
-C {lab_pin.sym} 2800 2130 0 0 {name=l189 lab=rbp_4}
-C {lab_pin.sym} 2780 2100 0 0 {name=l190 lab=VSS}
-T {R_b segment} 2840 2140 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RBP5 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2370 0 0 {name=l191 lab=rbp_4}
-C {lab_pin.sym} 0 2430 0 0 {name=l192 lab=rbp_5}
-C {lab_pin.sym} -20 2400 0 0 {name=l193 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 2100 0 0 {name=CDUM17 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 2070 0 0 {name=l183 lab=VSS}
+C {lab_pin.sym} 1600 2130 0 0 {name=l184 lab=VSS}
+T {dummy} 1640 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2100 0 0 {name=CDUM18 model=cap_mim_m3_1 W=15.65 L=15.65 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 2070 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 2000 2130 0 0 {name=l186 lab=VSS}
+T {dummy} 2040 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 2100 0 0 {name=RBP1 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2070 0 0 {name=l187 lab=vgp}
+C {lab_pin.sym} 2400 2130 0 0 {name=l188 lab=rbp_1}
+C {lab_pin.sym} 2380 2100 0 0 {name=l189 lab=VSS}
+T {R_b 750 kOhm: 12 fF at each end, R_b C_p about 9 ns} 2440 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2100 0 0 {name=RBP2 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2070 0 0 {name=l190 lab=rbp_1}
+C {lab_pin.sym} 2800 2130 0 0 {name=l191 lab=rbp_2}
+C {lab_pin.sym} 2780 2100 0 0 {name=l192 lab=VSS}
+T {ten series segments as drawn, so the bank is as tall as the cap array} 2840 2140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RBP3 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2370 0 0 {name=l193 lab=rbp_2}
+C {lab_pin.sym} 0 2430 0 0 {name=l194 lab=rbp_3}
+C {lab_pin.sym} -20 2400 0 0 {name=l195 lab=VSS}
 T {R_b segment} 40 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2400 0 0 {name=RBP6 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 2370 0 0 {name=l194 lab=rbp_5}
-C {lab_pin.sym} 400 2430 0 0 {name=l195 lab=rbp_6}
-C {lab_pin.sym} 380 2400 0 0 {name=l196 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 2400 0 0 {name=RBP4 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2370 0 0 {name=l196 lab=rbp_3}
+C {lab_pin.sym} 400 2430 0 0 {name=l197 lab=rbp_4}
+C {lab_pin.sym} 380 2400 0 0 {name=l198 lab=VSS}
 T {R_b segment} 440 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2400 0 0 {name=RBP7 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 2370 0 0 {name=l197 lab=rbp_6}
-C {lab_pin.sym} 800 2430 0 0 {name=l198 lab=rbp_7}
-C {lab_pin.sym} 780 2400 0 0 {name=l199 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 2400 0 0 {name=RBP5 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2370 0 0 {name=l199 lab=rbp_4}
+C {lab_pin.sym} 800 2430 0 0 {name=l200 lab=rbp_5}
+C {lab_pin.sym} 780 2400 0 0 {name=l201 lab=VSS}
 T {R_b segment} 840 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=RBP8 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2370 0 0 {name=l200 lab=rbp_7}
-C {lab_pin.sym} 1200 2430 0 0 {name=l201 lab=rbp_8}
-C {lab_pin.sym} 1180 2400 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 2400 0 0 {name=RBP6 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2370 0 0 {name=l202 lab=rbp_5}
+C {lab_pin.sym} 1200 2430 0 0 {name=l203 lab=rbp_6}
+C {lab_pin.sym} 1180 2400 0 0 {name=l204 lab=VSS}
 T {R_b segment} 1240 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2400 0 0 {name=RBP9 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 2370 0 0 {name=l203 lab=rbp_8}
-C {lab_pin.sym} 1600 2430 0 0 {name=l204 lab=rbp_9}
-C {lab_pin.sym} 1580 2400 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 2400 0 0 {name=RBP7 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2370 0 0 {name=l205 lab=rbp_6}
+C {lab_pin.sym} 1600 2430 0 0 {name=l206 lab=rbp_7}
+C {lab_pin.sym} 1580 2400 0 0 {name=l207 lab=VSS}
 T {R_b segment} 1640 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2400 0 0 {name=RBP10 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 2370 0 0 {name=l206 lab=rbp_9}
-C {lab_pin.sym} 2000 2430 0 0 {name=l207 lab=rbp}
-C {lab_pin.sym} 1980 2400 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2000 2400 0 0 {name=RBP8 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2370 0 0 {name=l208 lab=rbp_7}
+C {lab_pin.sym} 2000 2430 0 0 {name=l209 lab=rbp_8}
+C {lab_pin.sym} 1980 2400 0 0 {name=l210 lab=VSS}
 T {R_b segment} 2040 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 2400 0 0 {name=RBN1 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 2370 0 0 {name=l209 lab=vgn}
-C {lab_pin.sym} 2400 2430 0 0 {name=l210 lab=rbn_1}
-C {lab_pin.sym} 2380 2400 0 0 {name=l211 lab=VSS}
-T {as RBP1} 2440 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 2400 0 0 {name=RBN2 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 2370 0 0 {name=l212 lab=rbn_1}
-C {lab_pin.sym} 2800 2430 0 0 {name=l213 lab=rbn_2}
-C {lab_pin.sym} 2780 2400 0 0 {name=l214 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 2400 0 0 {name=RBP9 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2370 0 0 {name=l211 lab=rbp_8}
+C {lab_pin.sym} 2400 2430 0 0 {name=l212 lab=rbp_9}
+C {lab_pin.sym} 2380 2400 0 0 {name=l213 lab=VSS}
+T {R_b segment} 2440 2440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 2400 0 0 {name=RBP10 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2370 0 0 {name=l214 lab=rbp_9}
+C {lab_pin.sym} 2800 2430 0 0 {name=l215 lab=rbp}
+C {lab_pin.sym} 2780 2400 0 0 {name=l216 lab=VSS}
 T {R_b segment} 2840 2440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=RBN3 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 2670 0 0 {name=l215 lab=rbn_2}
-C {lab_pin.sym} 0 2730 0 0 {name=l216 lab=rbn_3}
-C {lab_pin.sym} -20 2700 0 0 {name=l217 lab=VSS}
-T {R_b segment} 40 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 400 2700 0 0 {name=RBN4 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 2670 0 0 {name=l218 lab=rbn_3}
-C {lab_pin.sym} 400 2730 0 0 {name=l219 lab=rbn_4}
-C {lab_pin.sym} 380 2700 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 2700 0 0 {name=RBN1 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2670 0 0 {name=l217 lab=vgn}
+C {lab_pin.sym} 0 2730 0 0 {name=l218 lab=rbn_1}
+C {lab_pin.sym} -20 2700 0 0 {name=l219 lab=VSS}
+T {as RBP1} 40 2740 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 2700 0 0 {name=RBN2 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2670 0 0 {name=l220 lab=rbn_1}
+C {lab_pin.sym} 400 2730 0 0 {name=l221 lab=rbn_2}
+C {lab_pin.sym} 380 2700 0 0 {name=l222 lab=VSS}
 T {R_b segment} 440 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 800 2700 0 0 {name=RBN5 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 800 2670 0 0 {name=l221 lab=rbn_4}
-C {lab_pin.sym} 800 2730 0 0 {name=l222 lab=rbn_5}
-C {lab_pin.sym} 780 2700 0 0 {name=l223 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 2700 0 0 {name=RBN3 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 800 2670 0 0 {name=l223 lab=rbn_2}
+C {lab_pin.sym} 800 2730 0 0 {name=l224 lab=rbn_3}
+C {lab_pin.sym} 780 2700 0 0 {name=l225 lab=VSS}
 T {R_b segment} 840 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 2700 0 0 {name=RBN6 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 2670 0 0 {name=l224 lab=rbn_5}
-C {lab_pin.sym} 1200 2730 0 0 {name=l225 lab=rbn_6}
-C {lab_pin.sym} 1180 2700 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 2700 0 0 {name=RBN4 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 2670 0 0 {name=l226 lab=rbn_3}
+C {lab_pin.sym} 1200 2730 0 0 {name=l227 lab=rbn_4}
+C {lab_pin.sym} 1180 2700 0 0 {name=l228 lab=VSS}
 T {R_b segment} 1240 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 2700 0 0 {name=RBN7 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 2670 0 0 {name=l227 lab=rbn_6}
-C {lab_pin.sym} 1600 2730 0 0 {name=l228 lab=rbn_7}
-C {lab_pin.sym} 1580 2700 0 0 {name=l229 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1600 2700 0 0 {name=RBN5 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 2670 0 0 {name=l229 lab=rbn_4}
+C {lab_pin.sym} 1600 2730 0 0 {name=l230 lab=rbn_5}
+C {lab_pin.sym} 1580 2700 0 0 {name=l231 lab=VSS}
 T {R_b segment} 1640 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 2700 0 0 {name=RBN8 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 2670 0 0 {name=l230 lab=rbn_7}
-C {lab_pin.sym} 2000 2730 0 0 {name=l231 lab=rbn_8}
-C {lab_pin.sym} 1980 2700 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2000 2700 0 0 {name=RBN6 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 2670 0 0 {name=l232 lab=rbn_5}
+C {lab_pin.sym} 2000 2730 0 0 {name=l233 lab=rbn_6}
+C {lab_pin.sym} 1980 2700 0 0 {name=l234 lab=VSS}
 T {R_b segment} 2040 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 2700 0 0 {name=RBN9 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2400 2670 0 0 {name=l233 lab=rbn_8}
-C {lab_pin.sym} 2400 2730 0 0 {name=l234 lab=rbn_9}
-C {lab_pin.sym} 2380 2700 0 0 {name=l235 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 2700 0 0 {name=RBN7 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 2670 0 0 {name=l235 lab=rbn_6}
+C {lab_pin.sym} 2400 2730 0 0 {name=l236 lab=rbn_7}
+C {lab_pin.sym} 2380 2700 0 0 {name=l237 lab=VSS}
 T {R_b segment} 2440 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 2700 0 0 {name=RBN10 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2800 2670 0 0 {name=l236 lab=rbn_9}
-C {lab_pin.sym} 2800 2730 0 0 {name=l237 lab=rbn}
-C {lab_pin.sym} 2780 2700 0 0 {name=l238 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 2700 0 0 {name=RBN8 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 2670 0 0 {name=l238 lab=rbn_7}
+C {lab_pin.sym} 2800 2730 0 0 {name=l239 lab=rbn_8}
+C {lab_pin.sym} 2780 2700 0 0 {name=l240 lab=VSS}
 T {R_b segment} 2840 2740 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 3000 0 0 {name=MNRBP L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/res_high_po.sym} 0 3000 0 0 {name=RBN9 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2970 0 0 {name=l241 lab=rbn_8}
+C {lab_pin.sym} 0 3030 0 0 {name=l242 lab=rbn_9}
+C {lab_pin.sym} -20 3000 0 0 {name=l243 lab=VSS}
+T {R_b segment} 40 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 400 3000 0 0 {name=RBN10 W=0.35 L=67.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2970 0 0 {name=l244 lab=rbn_9}
+C {lab_pin.sym} 400 3030 0 0 {name=l245 lab=rbn}
+C {lab_pin.sym} 380 3000 0 0 {name=l246 lab=VSS}
+T {R_b segment} 440 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MNRBP L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 2970 0 1 {name=l239 lab=outn}
-C {lab_pin.sym} -20 3000 0 0 {name=l240 lab=rb_en}
-C {lab_pin.sym} 20 3030 0 1 {name=l241 lab=rbp}
-C {lab_pin.sym} 20 3000 0 1 {name=l242 lab=VSS}
-T {minimum nMOS on the output side, least junction at the switched end} 40 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 3000 0 0 {name=MNRBN L=0.15 W=0.42 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 2970 0 1 {name=l243 lab=outp}
-C {lab_pin.sym} 380 3000 0 0 {name=l244 lab=rb_en}
-C {lab_pin.sym} 420 3030 0 1 {name=l245 lab=rbn}
-C {lab_pin.sym} 420 3000 0 1 {name=l246 lab=VSS}
-T {as MNRBP} 440 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 3000 0 0 {name=MNDBP L=0.15 W=16 nf=4 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 2970 0 1 {name=l247 lab=outp}
-C {lab_pin.sym} 780 3000 0 0 {name=l248 lab=pass_on}
-C {lab_pin.sym} 820 3030 0 1 {name=l249 lab=OUTP_PRE}
+C {lab_pin.sym} 820 2970 0 1 {name=l247 lab=outn}
+C {lab_pin.sym} 780 3000 0 0 {name=l248 lab=rb_en}
+C {lab_pin.sym} 820 3030 0 1 {name=l249 lab=rbp}
 C {lab_pin.sym} 820 3000 0 1 {name=l250 lab=VSS}
-T {deadband switch, R_on 45 to 135 Ohm over corners and temperature, against 74 kOhm} 840 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 3000 0 0 {name=MPDBP L=0.15 W=8 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 3030 0 1 {name=l251 lab=outp}
-C {lab_pin.sym} 1180 3000 0 0 {name=l252 lab=pass_n}
-C {lab_pin.sym} 1220 2970 0 1 {name=l253 lab=OUTP_PRE}
-C {lab_pin.sym} 1220 3000 0 1 {name=l254 lab=VDD}
-T {pMOS half, below threshold at the 0.3 to 0.6 V it carries} 1240 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=MNDBN L=0.15 W=16 nf=4 mult=1
+T {minimum nMOS on the output side, least junction at the switched end} 840 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3000 0 0 {name=MNRBN L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 2970 0 1 {name=l255 lab=outn}
+C {lab_pin.sym} 1220 2970 0 1 {name=l251 lab=outp}
+C {lab_pin.sym} 1180 3000 0 0 {name=l252 lab=rb_en}
+C {lab_pin.sym} 1220 3030 0 1 {name=l253 lab=rbn}
+C {lab_pin.sym} 1220 3000 0 1 {name=l254 lab=VSS}
+T {as MNRBP} 1240 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3000 0 0 {name=MNDBP L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 2970 0 1 {name=l255 lab=outp}
 C {lab_pin.sym} 1580 3000 0 0 {name=l256 lab=pass_on}
-C {lab_pin.sym} 1620 3030 0 1 {name=l257 lab=OUTN_PRE}
+C {lab_pin.sym} 1620 3030 0 1 {name=l257 lab=OUTP_PRE}
 C {lab_pin.sym} 1620 3000 0 1 {name=l258 lab=VSS}
-T {as MNDBP} 1640 3040 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3000 0 0 {name=MPDBN L=0.15 W=8 nf=2 mult=1
+T {deadband switch, R_on 45 to 135 Ohm over corners and temperature, against 74 kOhm} 1640 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 3000 0 0 {name=MPDBP L=0.15 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 3030 0 1 {name=l259 lab=outn}
+C {lab_pin.sym} 2020 3030 0 1 {name=l259 lab=outp}
 C {lab_pin.sym} 1980 3000 0 0 {name=l260 lab=pass_n}
-C {lab_pin.sym} 2020 2970 0 1 {name=l261 lab=OUTN_PRE}
+C {lab_pin.sym} 2020 2970 0 1 {name=l261 lab=OUTP_PRE}
 C {lab_pin.sym} 2020 3000 0 1 {name=l262 lab=VDD}
-T {as MPDBP} 2040 3040 0 0 0.15 0.15 {}
+T {pMOS half, below threshold at the 0.3 to 0.6 V it carries} 2040 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 3000 0 0 {name=MNDBN L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 2970 0 1 {name=l263 lab=outn}
+C {lab_pin.sym} 2380 3000 0 0 {name=l264 lab=pass_on}
+C {lab_pin.sym} 2420 3030 0 1 {name=l265 lab=OUTN_PRE}
+C {lab_pin.sym} 2420 3000 0 1 {name=l266 lab=VSS}
+T {as MNDBP} 2440 3040 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 3000 0 0 {name=MPDBN L=0.15 W=8 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 3030 0 1 {name=l267 lab=outn}
+C {lab_pin.sym} 2780 3000 0 0 {name=l268 lab=pass_n}
+C {lab_pin.sym} 2820 2970 0 1 {name=l269 lab=OUTN_PRE}
+C {lab_pin.sym} 2820 3000 0 1 {name=l270 lab=VDD}
+T {as MPDBP} 2840 3040 0 0 0.15 0.15 {}

@@ -2,8 +2,8 @@
 from sheet import PREAMP, Sheet
 
 PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "S1"), ("in", "S8"), ("in", "en1"), ("in", "en1_n"),
-         ("in", "en2"), ("in", "en2_n"), ("in", "rb_en"), ("in", "pass_on"), ("in", "pass_n"),
-         ("io", "ibias"), ("in", "vcm_pre"), ("out", "OUTP_PRE"), ("out", "OUTN_PRE")]
+         ("in", "en2"), ("in", "en2_n"), ("in", "eq"), ("in", "eq_n"), ("in", "rb_en"),
+         ("in", "pass_on"), ("in", "pass_n"), ("io", "ibias"), ("in", "vcm_pre"), ("out", "OUTP_PRE"), ("out", "OUTN_PRE")]
 
 MIRROR_L = 0.5
 CHOPPER = (16, 4, 32, 8)  # nMOS W, nf, pMOS W, nf
@@ -76,6 +76,9 @@ tgate("CH1N", "S8", "cinn", "en1", "en1_n", CHOPPER, LOW_VT, (0.15, 0.35),
       "phase 1: S8 to the negative side", HALF)
 tgate("CH2P", "S8", "cinp", "en2", "en2_n", CHOPPER, LOW_VT, (0.15, 0.35), "phase 2: crossed", HALF)
 tgate("CH2N", "S1", "cinn", "en2", "en2_n", CHOPPER, LOW_VT, (0.15, 0.35), "as MNCH2P", "as MPCH2P")
+EQUALIZER = (8, 2, 16, 4)  # nMOS W, nf, pMOS W, nf
+tgate("EQ", "cinp", "cinn", "eq", "eq_n", EQUALIZER, LOW_VT, (0.15, 0.35),
+      "plate short between the phases: half a chopper switch, Cin/2 settles in about 1 ns", HALF)
 
 # capacitor array
 for i in range(1, 5):

@@ -1,9 +1,9 @@
-"""Switch drivers of the preamplifier core: break-before-make phases, bias pulse former, pass."""
+"""Switch drivers of the preamplifier core: phases with an equalizing gap, bias pulse, pass."""
 from sheet import PREAMP, Sheet
 
 PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "ph1"), ("in", "ph2"), ("in", "bias_pulse"),
          ("in", "hold"), ("in", "pass"), ("out", "en1"), ("out", "en1_n"), ("out", "en2"),
-         ("out", "en2_n"), ("out", "rb_en"), ("out", "pass_on"), ("out", "pass_n")]
+         ("out", "en2_n"), ("out", "eq"), ("out", "eq_n"), ("out", "rb_en"), ("out", "pass_on"), ("out", "pass_n")]
 
 sheet = Sheet("preamp_drivers", PORTS, **PREAMP)
 fet, resistor, capacitor = sheet.fet, sheet.resistor, sheet.capacitor
@@ -23,24 +23,40 @@ def nand(name, a, b, y, note):
     fet("pfet_01v8", "MP" + name + "B", y, b, "VDD", "VDD", 1.0, 0.15, 1, "NAND pull-up, 1 um")
 
 
-# switch drivers with break-before-make
+# Phases with an equalizing gap. At each edge the old phase opens at once, the input plates are
+# shorted D_S later, and the new phase closes D_S after the short opens at D_L. The bias pulse
+# falls inside the short, when the output sits at the middle of its chopped swing, so that R_b
+# acts on the DC error alone and the gain does not depend on x.
 for k in ("1", "2"):
     inv("PH%sA" % k, "ph" + k, "ph%s_n" % k, note="input buffer")
     inv("PH%sB" % k, "ph%s_n" % k, "p" + k)
-    inv("DL%sA" % k, "p" + k, "d%sa" % k, note="delay: 0.69 R C plus two gates, 3 to 8 ns")
+    inv("DL%sA" % k, "p" + k, "d%sa" % k, note="D_S: 0.69 R C plus two gates, 3 to 8 ns")
     resistor("RDL" + k, "d%sa" % k, "d%sb" % k, "VSS", 38, "0.35", "43 kOhm")
     capacitor("CDL" + k, "d%sb" % k, "VSS", 8, 8, note="0.13 pF")
     inv("DL%sB" % k, "d%sb" % k, "p%sd" % k)
-    nand("EN" + k, "p" + k, "p%sd" % k, "en%s_x" % k, "closes after the delay, opens at once")
+    inv("LL%sA" % k, "p" + k, "l%sa" % k, note="D_L: about 55 ns, the same R and C kinds")
+    resistor("RLL" + k, "l%sa" % k, "l%sb" % k, "VSS", 144, "0.35", "160 kOhm with 0.5 pF")
+    capacitor("CLL" + k, "l%sb" % k, "VSS", 15.65, 15.65, note="0.5 pF")
+    inv("LL%sB" % k, "l%sb" % k, "a%s_n" % k, note="squares the RC edge")
+    inv("LL%sC" % k, "a%s_n" % k, "a" + k)
+    inv("LS%sA" % k, "a" + k, "s%sa" % k, note="D_S after D_L, as DL")
+    resistor("RLS" + k, "s%sa" % k, "s%sb" % k, "VSS", 38, "0.35", "43 kOhm")
+    capacitor("CLS" + k, "s%sb" % k, "VSS", 8, 8, note="0.13 pF")
+    inv("LS%sB" % k, "s%sb" % k, "b" + k)
+    nand("EN" + k, "p" + k, "b" + k, "en%s_x" % k, "closes D_L + D_S after the edge, opens at once")
     inv("ED%sA" % k, "en%s_x" % k, "en" + k, 2, 4, 2, note="drives the nMOS gates")
     inv("ED%sB" % k, "en" + k, "en%s_n" % k, 2, 4, 2, note="drives the pMOS gates")
+    nand("EQ" + k, "p%sd" % k, "a%s_n" % k, "eq%s_x" % k, "short from D_S to D_L after the edge")
+nand("EQ", "eq1_x", "eq2_x", "eq_raw", "short after either edge")
+inv("SHA", "eq_raw", "eq_b", 1, 2, note="buffer")
+inv("SHB", "eq_b", "eq", 1, 2, 1, note="drives the short's nMOS gate")
+inv("SHC", "eq", "eq_n", 1, 2, 1, note="drives the short's pMOS gate")
 
 # pulse former and hold level for R_b
 inv("BPA", "bias_pulse", "bp_n", note="input buffer")
 inv("BPB", "bp_n", "bp_early")
-# The pulse waits about 45 ns, until the charge transfer after the phase edge has settled, so
-# that x is the static charge share and not a mix with the amplifier's slewing.
-inv("BPW1", "bp_early", "w1", note="delay: 0.69 R C, about 45 ns")
+# The pulse waits about 42 ns, until the output has settled at the middle of its swing.
+inv("BPW1", "bp_early", "w1", note="delay: 0.69 R C, about 42 ns")
 resistor("RPW", "w1", "w2", "VSS", 112, "0.35", "125 kOhm with 0.5 pF")
 capacitor("CPW", "w2", "VSS", 15.65, 15.65, note="0.5 pF")
 inv("BPW2", "w2", "bp", note="squares the RC edge")
@@ -57,7 +73,7 @@ inv("PSB", "pass_n", "pass_on", 1, 2)
 
 # The drivers stay schematic beside the drawn core, so their outputs keep a wire load for the
 # route into it, about 150 um of metal.
-for net in ("en1", "en1_n", "en2", "en2_n", "rb_en", "pass_on", "pass_n"):
+for net in ("en1", "en1_n", "en2", "en2_n", "eq", "eq_n", "rb_en", "pass_on", "pass_n"):
     sheet.wire_load("CW" + net.upper().replace("_", ""), net, "VSS", "30f",
                     "estimated route into the drawn core")
 
