@@ -24,12 +24,12 @@ cln outn_pre 0 0.3p
 .control
 op
 * margin = |vds| - |vdsat| in mV
-let mnldp = 1000 * (abs(@m.xdut.xmnldp.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmnldp.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let mnldn = 1000 * (abs(@m.xdut.xmnldn.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmnldn.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mnldp = 1000 * (abs(@m.xdut.xmnldp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnldp.msky130_fd_pr__nfet_01v8[vdsat]))
+let mnldn = 1000 * (abs(@m.xdut.xmnldn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmnldn.msky130_fd_pr__nfet_01v8[vdsat]))
 let mn2p = 1000 * (abs(@m.xdut.xmn2p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmn2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let mn2n = 1000 * (abs(@m.xdut.xmn2n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmn2n.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let mncmd = 1000 * (abs(@m.xdut.xmncmd.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmncmd.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let mncmr = 1000 * (abs(@m.xdut.xmncmr.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xmncmr.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let mncmd = 1000 * (abs(@m.xdut.xmncmd.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmncmd.msky130_fd_pr__nfet_01v8[vdsat]))
+let mncmr = 1000 * (abs(@m.xdut.xmncmr.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmncmr.msky130_fd_pr__nfet_01v8[vdsat]))
 let mpbias = 1000 * (abs(@m.xdut.xmpbias.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpbias.msky130_fd_pr__pfet_01v8[vdsat]))
 let mptail = 1000 * (abs(@m.xdut.xmptail.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmptail.msky130_fd_pr__pfet_01v8[vdsat]))
 let mpsrcp = 1000 * (abs(@m.xdut.xmpsrcp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmpsrcp.msky130_fd_pr__pfet_01v8[vdsat]))

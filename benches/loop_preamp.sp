@@ -48,6 +48,9 @@ ion 0 xdut.outn dc 0 ac {-io}
 .ends
 
 vdd vdd 0 {vdd}
+* With the extracted core in the nine fixtures, Newton needs several hundred steps to reach even
+* 100 pA. At the defaults (100 steps, 1 pA) ngspice falls back to a transient op that never ends.
+.options abstol=1e-10 itl1=1000
 * normal: one phase on, R_b open, deadband switch on, outputs level apart in the loop below
 .param level=0
 xng vdd loopfix p1=1 ps=1 ig=1 level={level}

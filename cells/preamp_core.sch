@@ -22,7 +22,7 @@ C {opin.sym} -400 -340 0 0 {name=p14 lab=OUTP_PRE}
 C {opin.sym} -400 -320 0 0 {name=p15 lab=OUTN_PRE}
 T {Cap array, 10 units of 0.5 pF with dummies around. Row 1: A B a B A, row 2: B A b A B. A = Cin positive, B = Cin negative, a = Cfb positive, b = Cfb negative.} -400 -300 0 0 0.25 0.25 {}
 T {Cin and Cfb: top plate to the chopper and to the virtual ground respectively.} -400 -260 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPBIAS L=0.5 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPBIAS L=1.0 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -31,7 +31,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {diode for the 10 uA sunk by the bias block} 40 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPTAIL L=0.5 W=60 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPTAIL L=1.0 W=120 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -39,8 +39,8 @@ C {lab_pin.sym} 420 30 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VDD}
-T {6x: 60 uA pair tail, L = 0.5 for low Vdsat} 440 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPSRCP L=0.5 W=150 nf=30 mult=1
+T {6x: 60 uA pair tail} 440 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MPSRCP L=1.0 W=300 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -48,8 +48,8 @@ C {lab_pin.sym} 820 30 0 1 {name=l9 lab=outp}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VDD}
-T {15x: 150 uA second stage, gm6 sets p2 in the gap state} 840 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPSRCN L=0.5 W=150 nf=30 mult=1
+T {15x: 150 uA second stage, gm6 sets p2 in the gap state. L = 1 quarters its output conductance, and the whole mirror shares that L so the ratios hold} 840 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MPSRCN L=1.0 W=300 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=ibias}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VDD}
 T {as MPSRCP} 1240 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPCMT1 L=0.5 W=10 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPCMT1 L=1.0 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,8 +66,8 @@ C {lab_pin.sym} 1620 30 0 1 {name=l17 lab=cmt1}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=ibias}
 C {lab_pin.sym} 1620 -30 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDD}
-T {1x: 10 uA per CMFB pair} 1640 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPCMT2 L=0.5 W=10 nf=2 mult=1
+T {2x: 20 uA per CMFB pair} 1640 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MPCMT2 L=1.0 W=40 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -75,8 +75,8 @@ C {lab_pin.sym} 2020 30 0 1 {name=l21 lab=cmt2}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 lab=ibias}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 lab=VDD}
-T {1x: 10 uA per CMFB pair} 2040 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPINP L=1.0 W=60 nf=12 mult=1
+T {2x: 20 uA per CMFB pair} 2040 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=MPINP L=1.5 W=90 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 2380 0 0 0 {name=l26 lab=vgp}
 C {lab_pin.sym} 2420 -30 0 1 {name=l27 lab=tail}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 lab=VDD}
 T {low-Vt pair for room at 0.45 V, well on VDD keeps it saturated at ff_hot} 2440 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MPINN L=1.0 W=60 nf=12 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 0 0 0 {name=MPINN L=1.5 W=90 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -93,26 +93,26 @@ C {lab_pin.sym} 2820 30 0 1 {name=l29 lab=x1n}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 lab=vgn}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 lab=VDD}
-T {L = 1 for gain, 30 uA each} 2840 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MNLDP L=1.0 W=12.0 nf=3 mult=1
+T {L = 1.5 halves its output conductance, 30 uA each} 2840 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MNLDP L=1.0 W=12.0 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l33 lab=x1p}
 C {lab_pin.sym} -20 300 0 0 {name=l34 lab=vcmfb}
 C {lab_pin.sym} 20 330 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 20 300 0 1 {name=l36 lab=VSS}
-T {load 30 uA from the CMFB, three fingers of its diode} 40 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MNLDN L=1.0 W=12.0 nf=3 mult=1
+T {load 30 uA from the CMFB, three fingers against its diode's two. Standard Vt: half the output conductance of low Vt at the same gate area, which keeps the CMFB pole high} 40 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MNLDN L=1.0 W=12.0 nf=3 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l37 lab=x1n}
 C {lab_pin.sym} 380 300 0 0 {name=l38 lab=vcmfb}
 C {lab_pin.sym} 420 330 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l40 lab=VSS}
 T {as MNLDP} 440 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MN2P L=0.5 W=48.0 nf=12 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MN2P L=0.75 W=72.0 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -120,8 +120,8 @@ C {lab_pin.sym} 820 270 0 1 {name=l41 lab=outp}
 C {lab_pin.sym} 780 300 0 0 {name=l42 lab=x1p}
 C {lab_pin.sym} 820 330 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l44 lab=VSS}
-T {150 uA, short L keeps C1 small} 840 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MN2N L=0.5 W=48.0 nf=12 mult=1
+T {150 uA, L = 0.75: longer adds gain but C1 takes the gap-state margin} 840 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MN2N L=0.75 W=72.0 nf=18 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -130,20 +130,20 @@ C {lab_pin.sym} 1180 300 0 0 {name=l46 lab=x1n}
 C {lab_pin.sym} 1220 330 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 lab=VSS}
 T {as MN2P} 1240 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CCP model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 300 0 0 {name=CCP model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 0 {name=l49 lab=x1p}
 C {lab_pin.sym} 1600 330 0 0 {name=l50 lab=zp}
-T {Miller cap about 0.4 pF, GBW about 130 MHz} 1640 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CCN model=cap_mim_m3_1 W=14.0 L=14.0 MF=1 spiceprefix=X}
+T {Miller cap about 0.37 pF, GBW about 145 MHz} 1640 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=CCN model=cap_mim_m3_1 W=13.5 L=13.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 270 0 0 {name=l51 lab=x1n}
 C {lab_pin.sym} 2000 330 0 0 {name=l52 lab=zn}
 T {as CCP} 2040 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=RZP W=1.41 L=4.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 300 0 0 {name=RZP W=1.41 L=5.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l53 lab=zp}
 C {lab_pin.sym} 2400 330 0 0 {name=l54 lab=outp}
 C {lab_pin.sym} 2380 300 0 0 {name=l55 lab=VSS}
-T {1.2 kOhm, above 1/gm6: Miller zero in the LHP} 2440 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 2800 300 0 0 {name=RZN W=1.41 L=4.0 model=res_high_po_1p41 spiceprefix=X mult=1}
+T {1.4 kOhm, above 1/gm6: Miller zero in the LHP} 2440 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 2800 300 0 0 {name=RZN W=1.41 L=5.0 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 270 0 0 {name=l56 lab=zn}
 C {lab_pin.sym} 2800 330 0 0 {name=l57 lab=outn}
 C {lab_pin.sym} 2780 300 0 0 {name=l58 lab=VSS}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l64 lab=vgn}
 C {lab_pin.sym} 420 630 0 1 {name=l65 lab=x1n}
 C {lab_pin.sym} 420 600 0 1 {name=l66 lab=VSS}
 T {anti-latch} 440 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MPCMSP L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 600 0 0 {name=MPCMSP L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 780 600 0 0 {name=l68 lab=outp}
 C {lab_pin.sym} 820 570 0 1 {name=l69 lab=cmt1}
 C {lab_pin.sym} 820 600 0 1 {name=l70 lab=VDD}
 T {long L keeps the DDA linear over the output swing, well on VDD as for the pair} 840 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MPCMRP L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MPCMRP L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 1180 600 0 0 {name=l72 lab=vcm_pre}
 C {lab_pin.sym} 1220 570 0 1 {name=l73 lab=cmt1}
 C {lab_pin.sym} 1220 600 0 1 {name=l74 lab=VDD}
 T {reference side at vcm_pre} 1240 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MPCMSN L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 600 0 0 {name=MPCMSN L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1580 600 0 0 {name=l76 lab=outn}
 C {lab_pin.sym} 1620 570 0 1 {name=l77 lab=cmt2}
 C {lab_pin.sym} 1620 600 0 1 {name=l78 lab=VDD}
 T {as MPCMSP} 1640 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MPCMRN L=1 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 600 0 0 {name=MPCMRN L=1 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -202,19 +202,19 @@ C {lab_pin.sym} 1980 600 0 0 {name=l80 lab=vcm_pre}
 C {lab_pin.sym} 2020 570 0 1 {name=l81 lab=cmt2}
 C {lab_pin.sym} 2020 600 0 1 {name=l82 lab=VDD}
 T {as MPCMRP} 2040 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=MNCMD L=1.0 W=4.0 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 600 0 0 {name=MNCMD L=1.0 W=8.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 570 0 1 {name=l83 lab=vcmfb}
 C {lab_pin.sym} 2380 600 0 0 {name=l84 lab=vcmfb}
 C {lab_pin.sym} 2420 630 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 2420 600 0 1 {name=l86 lab=VSS}
-T {CMFB diode, one finger of the load} 2440 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 600 0 0 {name=MNCMR L=1.0 W=4.0 nf=1 mult=1
+T {CMFB diode, two fingers of the load. 20 uA keeps its pole clear of the CM crossover} 2440 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MNCMR L=1.0 W=8.0 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 1 {name=l87 lab=cmref}
 C {lab_pin.sym} 2780 600 0 0 {name=l88 lab=cmref}
 C {lab_pin.sym} 2820 630 0 1 {name=l89 lab=VSS}

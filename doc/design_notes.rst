@@ -64,11 +64,52 @@ Open-loop gain below 60 dB
 Gap-state phase margin
    With both chopper sides open the margin was 52 to 61 deg with an 80 uA second stage. 150 uA per
    side fixed it. A larger nulling resistor (3.5 kOhm) made it worse, because it flattened the gain
-   and pushed the crossover up, so it stays at 1.2 kOhm.
+   and pushed the crossover up, so it stayed at 1.2 kOhm in that design (1.4 kOhm now, see below).
 
 Bias resistor of 1.5 MOhm
    Its R_b C_p of about 35 ns left 2.6 to 3.6 mV at 100 ns, and x drifted from 6.6% to 5.8% over
    temperature. R_b is 750 kOhm, which gives x of about 3.4% at tt.
+
+Closed-loop factor drifting over temperature
+   Once ``loop_preamp`` held the outputs apart by their chopped level and loaded them with the
+   filter's input network, the schematic's loop gain fell from 246 to 162 between -40 and 125 C at
+   tt. The error that this drift alone leaves after the two-point fit (``preamp_loop_fit_k``) was
+   0.183 K at tt, 0.275 K at ss and 0.147 K at ff_hot, against 0.05 K, and the open-loop gain was
+   59.5 dB at ss_hot and 59.9 dB at ff_hot. At a constant bias current every gm falls by about 28%
+   over the range, and the low output sits at VDD/4 less half the chopped level (0.26 V at ss and
+   125 C), where MN2N is near the edge of saturation and its output conductance rises. We took out
+   the conductances that sizing can reach. The current mirrors are at L = 1 um with twice the width,
+   which cuts MPSRC from 13.9 to 3.3 uS at 150 uA, the loads are standard-Vt nMOS (2.3 against 4.3
+   uS at 30 uA and the same gate area, from single-device operating points at 27 C), the pair is
+   90/1.5 and MN2 is 72/0.75. The gain is now 66.3 to 69.4 dB, and the fit error 0.088 K at tt,
+   0.141 K at ss and 0.069 K at ff_hot (``signoff sim signoff/blocks.toml loop_preamp --schematic``
+   at the four corners). The row is still missed, see "Preamplifier closed-loop factor" under the
+   open rows.
+
+Mirror ratio with mixed lengths
+   MPSRC at L = 1 um against the diode at L = 0.5 um carried 77 uA instead of 150 uA (``loop_preamp``
+   at tt, schematic), so the whole mirror, diode and tails included, moved to L = 1 um.
+
+Long low-Vt loads and the common-mode loop
+   Low-Vt loads of 24/2 and 36/3 raised the gain by 1 and 2 dB but dropped the common-mode margin to
+   37 and 20 deg (``loop_preamp`` at tt, schematic). Their gates load vcmfb, whose pole is the CMFB
+   diode's gm over that capacitance. Standard-Vt loads at L = 1 um give more gain with the same gate
+   area.
+
+Long second stage and the gap state
+   MN2 at 144/1.5 gave 1.5 dB more than at 72/0.75, but its gate capacitance on x1p pulled the
+   gap-state margin down to 51 to 55 deg (``loop_preamp`` at tt, ss_cold and ff_hot, schematic). The
+   nulling resistor is 1.4 kOhm. Above about 2 kOhm the gap-state loop gain above 150 MHz comes back
+   up to 0 dB: with 2.6 kOhm at ss_cold it crossed again at 270 MHz with 33 deg. With 1.4 kOhm it
+   stays at -2.4 dB or lower, with 6.7 dB of gain margin (the gap-state loop of ``loop_preamp`` at
+   ss_cold, schematic).
+
+CMFB margin and headroom
+   A smaller Miller capacitor was needed for the extracted time constant (see the layout notes).
+   With 13 um the common-mode margin on the schematic fell to 56 deg at ff_hot, and extraction takes
+   about 10 deg more off it. The CMFB tails now carry 20 uA per pair and its diode has two fingers,
+   which doubles the diode's pole and keeps the loop gain. The CMFB pair is 8/1 so that the tails
+   keep their margin at ss_cold (109 mV with 4/1, 169 mV now, from ``headroom_preamp --schematic``).
 
 Deadband and filter
 -------------------
@@ -151,12 +192,14 @@ Layout of the preamplifier core
 
 The core is drawn by ``layout/preamp_core.tcl`` from the kit's Magic generators (``make layout``).
 The capacitor array sits on top, with the two R_b banks of ten 67.4 um segments beside it and the
-Miller capacitors and nulling resistors at the ends. Below it are two rows of transistors, the pMOS
-of the OTA with the input pair in the middle, and the nMOS of the OTA with the chopper and the
-switches. The input pair is one run of 24 fingers on a shared diffusion in the order A B B A,
-so the two devices share their centroid. Each row sends m3 lines up to a channel of m4 buses above
-it, the array and the resistors come down to the upper channel on m5, and m3 risers at both ends
-join the two channels. ``make layout_plot`` draws ``doc/preamp_core_klayout.png`` with KLayout.
+Miller capacitors and nulling resistors at the ends. Each R_b switch sits right under the far end
+of its bank. Below the array are two rows of transistors, the pMOS of the OTA with the input pair
+in the middle, and the nMOS of the OTA with the chopper and the deadband switches. The input pair
+is one run of 24 fingers on a shared diffusion in the order A B B A, so the two devices share
+their centroid. Each row sends m3 lines up to a channel of m4 buses above it, the R_b switches send
+theirs down into the upper channel, the array and the resistors come down to it on m5, and m3
+risers at both ends join the two channels. ``make layout_plot`` draws
+``doc/preamp_core_klayout.png`` with KLayout.
 
 Straps half a micron low
    The finger width came out of Tcl as the integer 5 (150 / 30), so ``$wf / 2`` gave 2 instead of
@@ -186,27 +229,47 @@ MIM overlap counted twice
    plate screens it. It raises Cin and Cfb in the same ratio, so the gain moves by only 0.3%, and it
    is left in the extracted netlist.
 
-The figures below come from ``signoff run signoff/preamp_core.toml`` on the extracted layout
-(capacitance only), and the schematic's column from ``signoff sim signoff/preamp_core.toml
-loop_preamp --corner tt --schematic``. The run passed DRC (KLayout's deck and Magic's full rules),
-LVS, and the planted fault ``cin_unit_wrong_side``, which LVS refused.
+R_b switches far from their banks
+   MNRBP and MNRBN sat in the lower row, so rbp and rbn ran through both channels and the risers.
+   The extracted wiring at those nodes was 22 fF (24 and 28 fF with the present sizes, from
+   ``signoff extract signoff/preamp_core.toml``) against the 12 fF for which R_b was sized, and it
+   sets the bias pulse's gain factor x. Each switch now sits under the far end of its bank, with its
+   source strap straight under the resistor's head, and rbp and rbn carry 1.6 fF of wiring. Their
+   stubs come down into the upper channel, where rb_en has a bus between two VSS buses. A first
+   placement of that bus next to outn coupled 19 fF from rb_en onto outn alone.
+
+Gate-drain coupling of the pair
+   With the 90/1.5 pair and a 14 um Miller capacitor the extracted core read a feedback factor of
+   0.137 against 0.165 on the schematic, and a time constant of 9.10 ns at tt (``loop_preamp`` on
+   the extracted core). Its vgp to x1p capacitance is 9.8 fF, against 6.5 fF with the 60/1 pair,
+   and it grows with the finger length, so it lies along the pair's own fingers. The bench takes the
+   feedback factor at 10 kHz, where the first stage's gain of about 50 multiplies it. The Miller
+   capacitor is now 13.5 um, which gives 8.57 ns.
+
+A wider deadband switch
+   A copy with the deadband switch pair at nMOS W = 16 um, nf = 4 and pMOS W = 8 um, nf = 2, changed
+   in its table line and on the schematic netlist alone, passed DRC, LVS and extraction.
+
+The figures below come from ``signoff run signoff/preamp_core.toml -j 2`` on the extracted layout
+(capacitance only), and the schematic's column from ``signoff sim signoff/blocks.toml loop_preamp
+--corner tt --schematic``. The run passed DRC (KLayout's deck and Magic's full rules), LVS, and the
+planted fault ``cin_unit_wrong_side``, which LVS refused. It missed ``preamp_loop_fit`` at every
+corner, which is open.
 
 ======================================  ==========  =========  =========  ==========
 figure                                  schematic   tt         ss_cold    ff_hot
 ======================================  ==========  =========  =========  ==========
-area (preamp_core.area_um2)                         35248 um2
-wiring capacitance (.wiring_fF)                     1672 fF
-phase margin, worst state               81.0 deg    81.5 deg   84.8 deg   78.5 deg
-common-mode phase margin                65.9 deg    55.8 deg   61.2 deg   51.1 deg
-feedback factor, normal state           0.182       0.159      0.163      0.157
-closed-loop time constant               6.54 ns     7.91 ns    7.65 ns    8.21 ns
-open-loop gain                          63.2 dB     63.2 dB    64.2 dB    60.6 dB
+area (preamp_core.area_um2)                         35603 um2
+wiring capacitance (.wiring_fF)                     2065 fF
+phase margin, worst state               72.8 deg    74.1 deg   77.6 deg   71.1 deg
+common-mode phase margin                69.9 deg    62.4 deg   67.0 deg   58.8 deg
+feedback factor, normal state           0.165       0.136      0.140      0.133
+closed-loop time constant               6.64 ns     8.57 ns    7.82 ns    9.30 ns
+open-loop gain                          68.3 dB     68.3 dB    69.4 dB    66.3 dB
+fit error of the closed-loop factor     0.088 K     0.098 K    0.160 K    0.076 K
 ======================================  ==========  =========  =========  ==========
 
-The stray capacitance at R_b's switched end (rbp, rbn) is 22 fF in the layout, against the 12 fF
-that the sizing of R_b assumed, because the switch sits in the lower row far from its bank. It
-sets the gain factor x of the bias pulse, so a later cut should place the switches beside the
-banks.
+The time constant is held to 9 ns at tt only.
 
 Open rows
 ---------
@@ -225,6 +288,31 @@ Temperature error after the fit (attempt 1)
    more room (wider, keeping the mirror ratio to the second stage) and widens the deadband switch,
    which was sized for a 250 kOhm load.
 
+Preamplifier closed-loop factor (attempt 1)
+   ``preamp_loop_fit`` is missed on the schematic (0.088 K at tt, 0.141 K at ss, 0.069 K at ff_hot)
+   and on the extracted core (0.098, 0.160 and 0.076 K), against 0.05 K. The error scales as
+   1/(A beta), and sizing has reached its end in this two-stage OTA. We ran ``loop_preamp`` at
+   ss_cold on the schematic with sizes well past what the margins allow:
+
+   =======================================================  ========  =======  ========  =======
+   sizes                                                    A, -40 C  fit      gap PM    tau
+   =======================================================  ========  =======  ========  =======
+   first cut (pair 60/1, loads 12/1 low Vt, MN2 48/0.5)     62.7 dB   0.275 K  85.6 deg  6.4 ns
+   present (pair 90/1.5, loads 12/1, MN2 72/0.75)           69.4 dB   0.141 K  77.3 deg  6.1 ns
+   pair 120/2, loads 24/2, MN2 288/3 low Vt                 75.8 dB   0.071 K  33 deg    9.6 ns
+   as above with loads 36/3, MN2 576/3 and 300 uA per side  78.6 dB   0.058 K  41 deg    11.5 ns
+   pair 180/3, loads 36/3, MN2 576/6, mirrors at L = 2      80.3 dB   0.060 K  22 deg    19.3 ns
+   =======================================================  ========  =======  ========  =======
+
+   The gain falls by a factor of 1.7 from -40 to 125 C in every case, because gm at a fixed current
+   falls with temperature and MN2N's output conductance rises near the low output's 0.26 V (41 to
+   51 uS at ss in the present design). With that shape the row needs 78 to 80 dB at -40 C, with
+   the phase margin and the time constant kept. That would take a cascoded first stage, a change
+   of topology that is not built. Feeding
+   ibias with the bias block's current law (6.8 to 10.7 uA at ss instead of a fixed 10 uA) made it
+   worse, 0.356 K against 0.275 K for the first cut, so the bench's fixed current is not the
+   pessimistic case.
+
 Step at ss_hot (attempt 1)
    100 us after the step the output at ss_hot is still 0.44 K short of its final value on average,
    and the worst instant reads 0.52 K. The other corners read 0.12 to 0.22 K.
@@ -237,6 +325,13 @@ Co-simulation after a reset
    Icarus co-simulation with no inputs ("mismatched XSPICE/co-simulator input counts"). Every
    comparison of two conditions of the whole channel (temperatures, ripple, mismatch) therefore runs
    each condition as its own ngspice process from a command bench.
+
+The extracted core's operating point in the loop bench
+   With the extracted core the nine fixtures of ``loop_preamp`` reached no operating point within
+   ngspice's default 100 Newton steps and 1 pA, and the fallback transient op ran for more than
+   10 minutes at each corner. A fixture alone converged, and so did the hold fixtures without the
+   extracted capacitors, so it is the solver's conditioning. The bench sets ``abstol=1e-10`` and
+   ``itl1=1000``, and the extracted run takes about a minute per corner.
 
 Figures from a finished plot
    Each transient makes a new plot, and vectors made with ``let`` stay with the old one. Figures that

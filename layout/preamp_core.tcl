@@ -3,26 +3,26 @@
 # Sizes as on tools/schematics/preamp_core.py (W is the total width). The script stops if
 # build/cells/preamp_core.spice disagrees, so a change there needs its one line here.
 #                 model            W      L      nf   model (second half)  W     L      nf
-set size(MPSRC)  {pfet_01v8        150    0.5    30}
-set size(MPTAIL) {pfet_01v8        60     0.5    12}
-set size(MPBIAS) {pfet_01v8        10     0.5    2}
-set size(MPCMT)  {pfet_01v8        10     0.5    2}
-set size(MPIN)   {pfet_01v8_lvt    60     1.0    12}
-set size(MNLD)   {nfet_01v8_lvt    12     1.0    3}
-set size(MN2)    {nfet_01v8_lvt    48     0.5    12}
+set size(MPSRC)  {pfet_01v8        300    1.0    30}
+set size(MPTAIL) {pfet_01v8        120    1.0    12}
+set size(MPBIAS) {pfet_01v8        20     1.0    2}
+set size(MPCMT)  {pfet_01v8        40     1.0    4}
+set size(MPIN)   {pfet_01v8_lvt    90     1.5    12}
+set size(MNLD)   {nfet_01v8        12     1.0    3}
+set size(MN2)    {nfet_01v8_lvt    72     0.75   18}
 set size(MNCL)   {nfet_01v8        0.42   0.15   1}
-set size(MPCMS)  {pfet_01v8_lvt    4      1      1}
-set size(MPCMR)  {pfet_01v8_lvt    4      1      1}
-set size(MNCMD)  {nfet_01v8_lvt    4      1.0    1}
-set size(MNCMR)  {nfet_01v8_lvt    4      1.0    1}
+set size(MPCMS)  {pfet_01v8_lvt    8      1      2}
+set size(MPCMR)  {pfet_01v8_lvt    8      1      2}
+set size(MNCMD)  {nfet_01v8        8      1.0    2}
+set size(MNCMR)  {nfet_01v8        8      1.0    2}
 set size(MNRB)   {nfet_01v8        0.42   0.15   1}
 set size(CH)     {nfet_01v8_lvt    16     0.15   4    pfet_01v8_lvt        32    0.35   8}
 set size(DB)     {nfet_01v8        2      0.15   1    pfet_01v8            4     0.15   1}
 # capacitors: side of a square MIM unit
 set size(CUNIT)  15.65
-set size(CC)     14.0
+set size(CC)     13.5
 # resistors: W, L of one segment, segments
-set size(RZ)     {1.41 4.0 1}
+set size(RZ)     {1.41 5.0 1}
 set size(RB)     {0.35 67.4 10}
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -116,16 +116,24 @@ proc place {def name x y} {
     identify $name
 }
 
-# Stubs are m3 lines from a device up to its net's bus in the channel above the row, drops are m5
-# lines from the capacitors and resistors down to the upper channel, risers are m3 lines at the ends.
+# Stubs are m3 lines from a device to its net's bus in a channel, drops are m5 lines from the
+# capacitors and resistors down to the upper channel, risers are m3 lines at the ends. The R_b
+# switches (row_s) sit above the upper channel and send their stubs down into it. A local net gets
+# no bus and is wired by hand from the via left at its strap.
 set stubs(row_a) {}
 set stubs(row_b) {}
+set stubs(row_s) {}
 set drops {}
+set local_nets {rbp rbn}
 
 proc stub {row net x y} {
-    global stubs
+    global stubs local_nets locals
     via2 $x $y
-    lappend stubs($row) [list $net $x $y]
+    if {$net in $local_nets} {
+        lappend locals($net) [list $x $y]
+    } else {
+        lappend stubs($row) [list $net $x $y]
+    }
 }
 
 proc drop {net x y} {
@@ -295,7 +303,6 @@ set row_b [list \
     [fet_entry row_b MPCH2P CH 1 S8 en2_n cinp VDD] \
     [fet_entry row_b MNDBP DB 0 outp pass_on OUTP_PRE VSS] \
     [fet_entry row_b MPDBP DB 1 outp pass_n OUTP_PRE VDD] \
-    [fet_entry row_b MNRBP MNRB 0 rbp rb_en outn VSS] \
     [fet_entry row_b MN2P MN2 0 VSS x1p outp VSS] \
     [fet_entry row_b MNLDP MNLD 0 VSS vcmfb x1p VSS] \
     [fet_entry row_b MNCLP MNCL 0 x1p vgp VDD VSS] \
@@ -304,7 +311,6 @@ set row_b [list \
     [fet_entry row_b MNCLN MNCL 0 x1n vgn VDD VSS] \
     [fet_entry row_b MNLDN MNLD 0 VSS vcmfb x1n VSS] \
     [fet_entry row_b MN2N MN2 0 VSS x1n outn VSS] \
-    [fet_entry row_b MNRBN MNRB 0 rbn rb_en outp VSS] \
     [fet_entry row_b MPDBN DB 1 outn pass_n OUTN_PRE VDD] \
     [fet_entry row_b MNDBN DB 0 outn pass_on OUTN_PRE VSS] \
     [fet_entry row_b MPCH2N CH 1 S1 en2_n cinn VDD] \
@@ -328,16 +334,16 @@ set row_a [list \
 # Bus order from the row up. Supplies appear more than once, as shields between the virtual
 # grounds and between nets that would otherwise couple across a gain stage; the extra ones are
 # fed by the supply's riser.
-set order_y {en1 en1_n en2 en2_n pass_on pass_n rb_en S1 S8 OUTP_PRE OUTN_PRE VDD cinp cinn rbp rbn
+set order_y {en1 en1_n en2 en2_n pass_on pass_n S1 S8 OUTP_PRE OUTN_PRE VDD cinp cinn
     VSS x1p x1n VDD vcmfb cmref VSS outp outn VSS vgp VDD vgn}
-set order_x {ibias tail cmt1 cmt2 vcm_pre cmref vcmfb VDD x1p x1n VSS outp outn rbp rbn VSS vgp VDD
+set order_x {ibias tail cmt1 cmt2 vcm_pre cmref vcmfb VDD x1p x1n VSS outp outn VSS rb_en VSS vgp VDD
     vgn VSS cinp cinn}
 set pitch_y 0.9
 set bus_y 0.5
 set pitch_x 1.7
 set bus_x 1.3
-set risers_left {cinp rbp vgp VDD x1p outp vcmfb}
-set risers_right {cinn rbn vgn VSS x1n outn cmref}
+set risers_left {cinp VDD vgp VDD x1p outp vcmfb}
+set risers_right {cinn VSS vgn VSS x1n outn cmref}
 set riser_pitch 1.2
 
 load preamp_core -force
@@ -460,8 +466,27 @@ foreach {name x near far} [list \
     set end [expr {($rb_segments - 1) * 0.415}]
     set inner [expr {$name eq "RBP" ? $end : -$end}]
     head_drop $near [expr {$x + $inner}] [expr {$array_middle - $head_y}]
-    head_drop $far [expr {$x - $inner}] [expr {$array_middle - $head_y}]
+    set far_head($far) [list [expr {$x - $inner}] [expr {$array_middle - $head_y}]]
+    via1 {*}$far_head($far)
+    via2 {*}$far_head($far)
     set bank_x($name) $x
+    select cell $name
+    set bank_bottom($name) [lindex [select bbox] 1]
+    select clear
+}
+
+# R_b switches just below the far end of each bank, with the source strap's stub right under the
+# head, so that rbp and rbn are a few microns of m3 and the switch's own junction.
+lassign [fet_extent MNRB] switch_width switch_half_h
+foreach {name bank source drain} {MNRBP RBP rbp outn MNRBN RBN rbn outp} {
+    lassign $far_head($source) end_x end_y
+    set y [expr {$bank_bottom($bank) - 1.0 - $switch_half_h}]
+    fet row_s $name MNRB 0 $source rb_en $drain VSS [expr {$end_x + 0.4}] $y
+    foreach point $locals($source) {
+        lassign $point x y
+        if {abs($x - $end_x) > 0.001} {error "$name: source stub off the head of $bank"}
+        rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$end_y + 0.2}]
+    }
 }
 
 # Miller capacitor and nulling resistor beside each bank
@@ -511,7 +536,7 @@ proc check_apart {what lines spacing} {
     }
 }
 check_apart drops $drops 3.2
-check_apart "stubs and risers" [concat $stubs(row_a) $risers] 0.8
+check_apart "stubs and risers" [concat $stubs(row_a) $stubs(row_s) $risers] 0.8
 check_apart "stubs and risers" [concat $stubs(row_b) $risers] 0.8
 
 proc bus_center {order bottom pitch net} {
@@ -524,6 +549,15 @@ proc bus_centers {order bottom pitch net} {
     set centers {}
     foreach index [lsearch -all -exact $order $net] {lappend centers [expr {$bottom + ($index + 0.5) * $pitch}]}
     return $centers
+}
+
+# the bus of a net that lies nearest to y, for stubs that come from above or below
+proc nearest_bus {order bottom pitch net y} {
+    set centers [bus_centers $order $bottom $pitch $net]
+    if {![llength $centers]} {error "no bus for $net"}
+    set best [lindex $centers 0]
+    foreach center $centers {if {abs($center - $y) < abs($best - $y)} {set best $center}}
+    return $best
 }
 
 # buses span their connections
@@ -546,10 +580,11 @@ proc channel {order bottom pitch width lines} {
     return [array get ends]
 }
 
-foreach {row order bottom pitch} [list row_b $order_y $channel_y $pitch_y row_a $order_x $channel_x $pitch_x] {
+foreach {row order bottom pitch} [list row_b $order_y $channel_y $pitch_y row_a $order_x $channel_x $pitch_x \
+        row_s $order_x $channel_x $pitch_x] {
     foreach line $stubs($row) {
         lassign $line net x y
-        set top [bus_center $order $bottom $pitch $net]
+        set top [nearest_bus $order $bottom $pitch $net $y]
         rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
         via3 $x $top
     }
@@ -569,7 +604,7 @@ foreach line $risers {
     foreach y $centers {via3 $x $y}
 }
 array set ends_y [channel $order_y $channel_y $pitch_y $bus_y [concat $stubs(row_b) $risers]]
-array set ends_x [channel $order_x $channel_x $pitch_x $bus_x [concat $stubs(row_a) $drops $risers]]
+array set ends_x [channel $order_x $channel_x $pitch_x $bus_x [concat $stubs(row_a) $stubs(row_s) $drops $risers]]
 
 # Ports in the schematic's order, then the inner nets that benches probe, all on m4 buses.
 set ports {VDD VSS S1 S8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre OUTP_PRE OUTN_PRE}

@@ -5,7 +5,7 @@ PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "S1"), ("in", "S8"), ("in", "en1")
          ("in", "en2"), ("in", "en2_n"), ("in", "rb_en"), ("in", "pass_on"), ("in", "pass_n"),
          ("io", "ibias"), ("in", "vcm_pre"), ("out", "OUTP_PRE"), ("out", "OUTN_PRE")]
 
-MIRROR_L = 0.5
+MIRROR_L = 1.0
 CHOPPER = (16, 4, 32, 8)  # nMOS W, nf, pMOS W, nf
 CAP_UNIT = 15.65
 LOAD_FINGER = 4.0
@@ -25,46 +25,49 @@ def tgate(name, a, b, enable, enable_n, size, models, lengths, note, p_note):
 
 
 # bias and mirrors
-fet("pfet_01v8", "MPBIAS", "ibias", "ibias", "VDD", "VDD", 10, MIRROR_L, 2,
+fet("pfet_01v8", "MPBIAS", "ibias", "ibias", "VDD", "VDD", 20, MIRROR_L, 2,
     "diode for the 10 uA sunk by the bias block")
-fet("pfet_01v8", "MPTAIL", "tail", "ibias", "VDD", "VDD", 60, MIRROR_L, 12,
-    "6x: 60 uA pair tail, L = 0.5 for low Vdsat")
-fet("pfet_01v8", "MPSRCP", "outp", "ibias", "VDD", "VDD", 150, 0.5, 30,
-    "15x: 150 uA second stage, gm6 sets p2 in the gap state")
-fet("pfet_01v8", "MPSRCN", "outn", "ibias", "VDD", "VDD", 150, 0.5, 30, "as MPSRCP")
-fet("pfet_01v8", "MPCMT1", "cmt1", "ibias", "VDD", "VDD", 10, MIRROR_L, 2, "1x: 10 uA per CMFB pair")
-fet("pfet_01v8", "MPCMT2", "cmt2", "ibias", "VDD", "VDD", 10, MIRROR_L, 2, "1x: 10 uA per CMFB pair")
+fet("pfet_01v8", "MPTAIL", "tail", "ibias", "VDD", "VDD", 120, MIRROR_L, 12,
+    "6x: 60 uA pair tail")
+fet("pfet_01v8", "MPSRCP", "outp", "ibias", "VDD", "VDD", 300, MIRROR_L, 30,
+    "15x: 150 uA second stage, gm6 sets p2 in the gap state. L = 1 quarters its output "
+    "conductance, and the whole mirror shares that L so the ratios hold")
+fet("pfet_01v8", "MPSRCN", "outn", "ibias", "VDD", "VDD", 300, MIRROR_L, 30, "as MPSRCP")
+fet("pfet_01v8", "MPCMT1", "cmt1", "ibias", "VDD", "VDD", 40, MIRROR_L, 4, "2x: 20 uA per CMFB pair")
+fet("pfet_01v8", "MPCMT2", "cmt2", "ibias", "VDD", "VDD", 40, MIRROR_L, 4, "2x: 20 uA per CMFB pair")
 
 # first stage
-fet("pfet_01v8_lvt", "MPINP", "x1p", "vgp", "tail", "VDD", 60, 1.0, 12,
+fet("pfet_01v8_lvt", "MPINP", "x1p", "vgp", "tail", "VDD", 90, 1.5, 12,
     "low-Vt pair for room at 0.45 V, well on VDD keeps it saturated at ff_hot")
-fet("pfet_01v8_lvt", "MPINN", "x1n", "vgn", "tail", "VDD", 60, 1.0, 12, "L = 1 for gain, 30 uA each")
-fet("nfet_01v8_lvt", "MNLDP", "x1p", "vcmfb", "VSS", "VSS", 3 * LOAD_FINGER, 1.0, 3,
-    "load 30 uA from the CMFB, three fingers of its diode")
-fet("nfet_01v8_lvt", "MNLDN", "x1n", "vcmfb", "VSS", "VSS", 3 * LOAD_FINGER, 1.0, 3, "as MNLDP")
+fet("pfet_01v8_lvt", "MPINN", "x1n", "vgn", "tail", "VDD", 90, 1.5, 12,
+    "L = 1.5 halves its output conductance, 30 uA each")
+fet("nfet_01v8", "MNLDP", "x1p", "vcmfb", "VSS", "VSS", 3 * LOAD_FINGER, 1.0, 3,
+    "load 30 uA from the CMFB, three fingers against its diode's two. Standard Vt: half the output "
+    "conductance of low Vt at the same gate area, which keeps the CMFB pole high")
+fet("nfet_01v8", "MNLDN", "x1n", "vcmfb", "VSS", "VSS", 3 * LOAD_FINGER, 1.0, 3, "as MNLDP")
 
 # second stage, fingers as wide as the load's
-fet("nfet_01v8_lvt", "MN2P", "outp", "x1p", "VSS", "VSS", 12 * LOAD_FINGER, 0.5, 12,
-    "150 uA, short L keeps C1 small")
-fet("nfet_01v8_lvt", "MN2N", "outn", "x1n", "VSS", "VSS", 12 * LOAD_FINGER, 0.5, 12, "as MN2P")
-capacitor("CCP", "x1p", "zp", 14.0, 14.0, note="Miller cap about 0.4 pF, GBW about 130 MHz")
-capacitor("CCN", "x1n", "zn", 14.0, 14.0, note="as CCP")
-resistor("RZP", "zp", "outp", "VSS", 4.0, "1.41", "1.2 kOhm, above 1/gm6: Miller zero in the LHP")
-resistor("RZN", "zn", "outn", "VSS", 4.0, "1.41", "as RZP")
+fet("nfet_01v8_lvt", "MN2P", "outp", "x1p", "VSS", "VSS", 18 * LOAD_FINGER, 0.75, 18,
+    "150 uA, L = 0.75: longer adds gain but C1 takes the gap-state margin")
+fet("nfet_01v8_lvt", "MN2N", "outn", "x1n", "VSS", "VSS", 18 * LOAD_FINGER, 0.75, 18, "as MN2P")
+capacitor("CCP", "x1p", "zp", 13.5, 13.5, note="Miller cap about 0.37 pF, GBW about 145 MHz")
+capacitor("CCN", "x1n", "zn", 13.5, 13.5, note="as CCP")
+resistor("RZP", "zp", "outp", "VSS", 5.0, "1.41", "1.4 kOhm, above 1/gm6: Miller zero in the LHP")
+resistor("RZN", "zn", "outn", "VSS", 5.0, "1.41", "as RZP")
 
 fet("nfet_01v8", "MNCLP", "VDD", "vgp", "x1p", "VSS", 0.42, 0.15, 1,
     "anti-latch: off at 0.45 V, lifts x1p if vgp nears VDD and the pair is cut off")
 fet("nfet_01v8", "MNCLN", "VDD", "vgn", "x1n", "VSS", 0.42, 0.15, 1, "anti-latch")
 
 # CMFB, sense drains into the diode that biases the loads
-fet("pfet_01v8_lvt", "MPCMSP", "vcmfb", "outp", "cmt1", "VDD", 4, 1, 1,
+fet("pfet_01v8_lvt", "MPCMSP", "vcmfb", "outp", "cmt1", "VDD", 8, 1, 2,
     "long L keeps the DDA linear over the output swing, well on VDD as for the pair")
-fet("pfet_01v8_lvt", "MPCMRP", "cmref", "vcm_pre", "cmt1", "VDD", 4, 1, 1, "reference side at vcm_pre")
-fet("pfet_01v8_lvt", "MPCMSN", "vcmfb", "outn", "cmt2", "VDD", 4, 1, 1, "as MPCMSP")
-fet("pfet_01v8_lvt", "MPCMRN", "cmref", "vcm_pre", "cmt2", "VDD", 4, 1, 1, "as MPCMRP")
-fet("nfet_01v8_lvt", "MNCMD", "vcmfb", "vcmfb", "VSS", "VSS", LOAD_FINGER, 1.0, 1,
-    "CMFB diode, one finger of the load")
-fet("nfet_01v8_lvt", "MNCMR", "cmref", "cmref", "VSS", "VSS", LOAD_FINGER, 1.0, 1,
+fet("pfet_01v8_lvt", "MPCMRP", "cmref", "vcm_pre", "cmt1", "VDD", 8, 1, 2, "reference side at vcm_pre")
+fet("pfet_01v8_lvt", "MPCMSN", "vcmfb", "outn", "cmt2", "VDD", 8, 1, 2, "as MPCMSP")
+fet("pfet_01v8_lvt", "MPCMRN", "cmref", "vcm_pre", "cmt2", "VDD", 8, 1, 2, "as MPCMRP")
+fet("nfet_01v8", "MNCMD", "vcmfb", "vcmfb", "VSS", "VSS", 2 * LOAD_FINGER, 1.0, 2,
+    "CMFB diode, two fingers of the load. 20 uA keeps its pole clear of the CM crossover")
+fet("nfet_01v8", "MNCMR", "cmref", "cmref", "VSS", "VSS", 2 * LOAD_FINGER, 1.0, 2,
     "dummy diode: same VDS on both sides of each pair")
 
 # input chopper
