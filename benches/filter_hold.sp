@@ -1,11 +1,11 @@
-* filter and its switches through hold and chopping, preamplifier outputs held by sources
+* filter and its switches from power-up through hold and chopping, preamplifier outputs from sources
 
 .param tph = 4.7619u
-.param thold = 15u
+.param thold = 49.5u
 * preamplifier differential output that puts about 430 mV at the filter output
 .param vd = 0.213
 
-Vdd vdd 0 {vdd}
+Vdd vdd 0 pwl(0 0 1u {vdd})
 Vss vss 0 0
 Xbias vdd vss ibn_pre ibn_osh ibn_flt iref_fe vcm_pre vcm_out bias
 Xmirror vdd vss iref_fe f1 f8 mirror
@@ -55,15 +55,15 @@ meas tran out_max max vout from=$&t_start to=$&t_end
 meas tran out_min min vout from=$&t_start to=$&t_end
 meas tran out_before avg vout from=$&t_before to=$&t_before_end
 
-* Output common mode back within 20 mV of vcm_out for good. When hot the filter does not latch
-* in hold, the error never crosses, and the measure keeps the end of hold.
-let t_cm = 15e-6
+* Output common mode back within 20 mV of vcm_out for good, from the supply's 1 us ramp. If it
+* never strays, the measure keeps the end of the ramp.
+let t_cm = 1e-6
 meas tran t_cm when cm_error=0.02 fall=last
 
 let hold_out_mv = 1000 * out_avg
 let hold_ripple_mv = 1000 * (out_max - out_min)
 let hold_change_mv = 1000 * (out_avg - out_before)
-let hold_cm_recovery_us = 1e6 * (t_cm - 15e-6)
+let hold_cm_recovery_us = 1e6 * (t_cm - 1e-6)
 echo "hold_out_mv = $&hold_out_mv"
 echo "hold_ripple_mv = $&hold_ripple_mv"
 echo "hold_change_mv = $&hold_change_mv"

@@ -12,7 +12,8 @@ vhold hold 0 pwl(0 {vdd} {thold} {vdd} {thold+0.5n} 0)
 vph1 ph1 0 pulse({vdd} 0 {thold+thalf} 0.5n 0.5n {thalf-0.5n} {2*thalf})
 vph2 ph2 0 pulse({vdd} 0 {thold} 0.5n 0.5n {thalf-0.5n} {2*thalf})
 vbias_pulse bias_pulse 0 pulse(0 {pulses*vdd} {thold} 0.5n 0.5n {tclk-0.5n} {thalf})
-vpass pass 0 pulse(0 {vdd} {thold+100n} 0.5n 0.5n {thalf-100.5n} {thalf})
+* pass is high in hold and low for a 100 ns deadband after each edge
+vpass pass 0 pulse({vdd} 0 {thold} 0.5n 0.5n 100n {thalf})
 ibias ibias 0 10u
 vcm vcm_pre 0 {vdd/4}
 

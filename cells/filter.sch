@@ -289,139 +289,159 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1600 0 0 {name=CCMB model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1500 1570 0 1 {name=l121 lab=a2}
 C {lab_pin.sym} 1500 1630 0 1 {name=l122 lab=cmn}
 T {as CCMA} 1540 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1600 0 0 {name=M6A L=16 W=512 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1600 0 0 {name=MNCLA L=0.5 W=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1570 0 1 {name=l123 lab=OUTP}
-C {lab_pin.sym} 1980 1600 0 0 {name=l124 lab=a1}
-C {lab_pin.sym} 2020 1630 0 1 {name=l125 lab=VSS}
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 1570 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 1980 1600 0 0 {name=l124 lab=vgp}
+C {lab_pin.sym} 2020 1630 0 1 {name=l125 lab=a1}
 C {lab_pin.sym} 2020 1600 0 1 {name=l126 lab=VSS}
-T {8 x M3A, so 80 uA} 2040 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 1600 0 0 {name=M6B L=16 W=512 nf=1 mult=1
+T {anti-latch: off at the 0.6 V inputs; with vgp near VDD it feeds the load more than 1/8 of M7's current, so M6A pulls OUTP down} 2040 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1600 0 0 {name=MNCLB L=0.5 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 1570 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 2480 1600 0 0 {name=l128 lab=vgn}
+C {lab_pin.sym} 2520 1630 0 1 {name=l129 lab=a2}
+C {lab_pin.sym} 2520 1600 0 1 {name=l130 lab=VSS}
+T {anti-latch, as MNCLA} 2540 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 1600 0 0 {name=M6A L=16 W=512 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2520 1570 0 1 {name=l127 lab=OUTN}
-C {lab_pin.sym} 2480 1600 0 0 {name=l128 lab=a2}
-C {lab_pin.sym} 2520 1630 0 1 {name=l129 lab=VSS}
-C {lab_pin.sym} 2520 1600 0 1 {name=l130 lab=VSS}
-T {8 x M3B, so 80 uA} 2540 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 1600 0 0 {name=M7FA L=4 W=200 nf=1 mult=1
+C {lab_pin.sym} 3020 1570 0 1 {name=l131 lab=OUTP}
+C {lab_pin.sym} 2980 1600 0 0 {name=l132 lab=a1}
+C {lab_pin.sym} 3020 1630 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 3020 1600 0 1 {name=l134 lab=VSS}
+T {8 x M3A, so 80 uA} 3040 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 1600 0 0 {name=M6B L=16 W=512 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3020 1570 0 1 {name=l131 lab=VDD}
-C {lab_pin.sym} 2980 1600 0 0 {name=l132 lab=ibias}
-C {lab_pin.sym} 3020 1630 0 1 {name=l133 lab=OUTP}
-C {lab_pin.sym} 3020 1600 0 1 {name=l134 lab=VDD}
-T {fixed 50 uA of the output current, L = 4 for output resistance at the high output when hot} 3040 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 1600 0 0 {name=M7FB L=4 W=200 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 3520 1570 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 3480 1600 0 0 {name=l136 lab=ibias}
-C {lab_pin.sym} 3520 1630 0 1 {name=l137 lab=OUTN}
-C {lab_pin.sym} 3520 1600 0 1 {name=l138 lab=VDD}
-T {as M7FA} 3540 1530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M7CA L=4 W=80 nf=1 mult=1
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 1570 0 1 {name=l135 lab=OUTN}
+C {lab_pin.sym} 3480 1600 0 0 {name=l136 lab=a2}
+C {lab_pin.sym} 3520 1630 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 3520 1600 0 1 {name=l138 lab=VSS}
+T {8 x M3B, so 80 uA} 3540 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=M7FA L=4 W=200 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l139 lab=VDD}
-C {lab_pin.sym} -20 2000 0 0 {name=l140 lab=pcm}
+C {lab_pin.sym} -20 2000 0 0 {name=l140 lab=ibias}
 C {lab_pin.sym} 20 2030 0 1 {name=l141 lab=OUTP}
 C {lab_pin.sym} 20 2000 0 1 {name=l142 lab=VDD}
-T {common-mode controlled, 40 uA at balance} 40 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2000 0 0 {name=M7CB L=4 W=80 nf=1 mult=1
+T {fixed 50 uA of the output current, L = 4 for output resistance at the high output when hot} 40 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2000 0 0 {name=M7FB L=4 W=200 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1970 0 1 {name=l143 lab=VDD}
-C {lab_pin.sym} 480 2000 0 0 {name=l144 lab=pcm}
+C {lab_pin.sym} 480 2000 0 0 {name=l144 lab=ibias}
 C {lab_pin.sym} 520 2030 0 1 {name=l145 lab=OUTN}
 C {lab_pin.sym} 520 2000 0 1 {name=l146 lab=VDD}
-T {common-mode controlled, 40 uA at balance} 540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 2000 0 0 {name=RZA W=0.69 L=8.14 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 1970 0 1 {name=l147 lab=a1}
-C {lab_pin.sym} 1000 2030 0 1 {name=l148 lab=za}
-C {lab_pin.sym} 980 2000 0 0 {name=l149 lab=VSS}
-T {nulling resistor well above 1/gm of M6A, zero in the left half plane near 5 MHz} 1040 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 2000 0 0 {name=RZB W=0.69 L=8.14 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1970 0 1 {name=l150 lab=a2}
-C {lab_pin.sym} 1500 2030 0 1 {name=l151 lab=zb}
-C {lab_pin.sym} 1480 2000 0 0 {name=l152 lab=VSS}
-T {as RZA} 1540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 2000 0 0 {name=CCA model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1970 0 1 {name=l153 lab=OUTP}
-C {lab_pin.sym} 2000 2030 0 1 {name=l154 lab=za}
-T {Miller capacitor, 10 pF} 2040 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 2000 0 0 {name=CCB model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2500 1970 0 1 {name=l155 lab=OUTN}
-C {lab_pin.sym} 2500 2030 0 1 {name=l156 lab=zb}
-T {Miller capacitor, 10 pF} 2540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3000 2000 0 0 {name=RSA W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 3000 1970 0 1 {name=l157 lab=OUTP}
-C {lab_pin.sym} 3000 2030 0 1 {name=l158 lab=cms}
-C {lab_pin.sym} 2980 2000 0 0 {name=l159 lab=VSS}
-T {output common-mode sense} 3040 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 3500 2000 0 0 {name=RSB W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 3500 1970 0 1 {name=l160 lab=OUTN}
-C {lab_pin.sym} 3500 2030 0 1 {name=l161 lab=cms}
-C {lab_pin.sym} 3480 2000 0 0 {name=l162 lab=VSS}
-T {output common-mode sense} 3540 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2400 0 0 {name=CSA model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 2370 0 1 {name=l163 lab=OUTP}
-C {lab_pin.sym} 0 2430 0 1 {name=l164 lab=cms}
-T {sense zero near 1 MHz} 40 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 2400 0 0 {name=CSB model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 2370 0 1 {name=l165 lab=OUTN}
-C {lab_pin.sym} 500 2430 0 1 {name=l166 lab=cms}
-T {sense zero near 1 MHz} 540 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 2400 0 0 {name=M10 L=0.5 W=40 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 2370 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 980 2400 0 0 {name=l168 lab=cms}
-C {lab_pin.sym} 1020 2430 0 1 {name=l169 lab=ctail}
-C {lab_pin.sym} 1020 2400 0 1 {name=l170 lab=VSS}
-T {low-Vt pair, inputs at VDD/2} 1040 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 2400 0 0 {name=M11 L=0.5 W=40 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 2370 0 1 {name=l171 lab=pcm}
-C {lab_pin.sym} 1480 2400 0 0 {name=l172 lab=vcm_out}
-C {lab_pin.sym} 1520 2430 0 1 {name=l173 lab=ctail}
-C {lab_pin.sym} 1520 2400 0 1 {name=l174 lab=VSS}
-T {low-Vt pair, inputs at VDD/2} 1540 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 2400 0 0 {name=M12 L=2 W=40 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2020 2370 0 1 {name=l175 lab=ctail}
-C {lab_pin.sym} 1980 2400 0 0 {name=l176 lab=nbias}
-C {lab_pin.sym} 2020 2430 0 1 {name=l177 lab=VSS}
-C {lab_pin.sym} 2020 2400 0 1 {name=l178 lab=VSS}
-T {common-mode tail, 20 uA} 2040 2330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2400 0 0 {name=MPC L=4 W=20 nf=1 mult=1
+T {as M7FA} 540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2000 0 0 {name=M7CA L=4 W=80 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2520 2370 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 2480 2400 0 0 {name=l180 lab=pcm}
-C {lab_pin.sym} 2520 2430 0 1 {name=l181 lab=pcm}
-C {lab_pin.sym} 2520 2400 0 1 {name=l182 lab=VDD}
-T {10 uA at balance, 4 x into M7C} 2540 2330 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1970 0 1 {name=l147 lab=VDD}
+C {lab_pin.sym} 980 2000 0 0 {name=l148 lab=pcm}
+C {lab_pin.sym} 1020 2030 0 1 {name=l149 lab=OUTP}
+C {lab_pin.sym} 1020 2000 0 1 {name=l150 lab=VDD}
+T {common-mode controlled, 40 uA at balance} 1040 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2000 0 0 {name=M7CB L=4 W=80 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 1970 0 1 {name=l151 lab=VDD}
+C {lab_pin.sym} 1480 2000 0 0 {name=l152 lab=pcm}
+C {lab_pin.sym} 1520 2030 0 1 {name=l153 lab=OUTN}
+C {lab_pin.sym} 1520 2000 0 1 {name=l154 lab=VDD}
+T {common-mode controlled, 40 uA at balance} 1540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 2000 0 0 {name=RZA W=0.69 L=8.14 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 1970 0 1 {name=l155 lab=a1}
+C {lab_pin.sym} 2000 2030 0 1 {name=l156 lab=za}
+C {lab_pin.sym} 1980 2000 0 0 {name=l157 lab=VSS}
+T {nulling resistor well above 1/gm of M6A, zero in the left half plane near 5 MHz} 2040 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2500 2000 0 0 {name=RZB W=0.69 L=8.14 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2500 1970 0 1 {name=l158 lab=a2}
+C {lab_pin.sym} 2500 2030 0 1 {name=l159 lab=zb}
+C {lab_pin.sym} 2480 2000 0 0 {name=l160 lab=VSS}
+T {as RZA} 2540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 2000 0 0 {name=CCA model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 1970 0 1 {name=l161 lab=OUTP}
+C {lab_pin.sym} 3000 2030 0 1 {name=l162 lab=za}
+T {Miller capacitor, 10 pF} 3040 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 2000 0 0 {name=CCB model=cap_mim_m3_1 W=70.5 L=70.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3500 1970 0 1 {name=l163 lab=OUTN}
+C {lab_pin.sym} 3500 2030 0 1 {name=l164 lab=zb}
+T {Miller capacitor, 10 pF} 3540 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2400 0 0 {name=RSA W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 2370 0 1 {name=l165 lab=OUTP}
+C {lab_pin.sym} 0 2430 0 1 {name=l166 lab=cms}
+C {lab_pin.sym} -20 2400 0 0 {name=l167 lab=VSS}
+T {output common-mode sense} 40 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 500 2400 0 0 {name=RSB W=0.69 L=1017.58 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 2370 0 1 {name=l168 lab=OUTN}
+C {lab_pin.sym} 500 2430 0 1 {name=l169 lab=cms}
+C {lab_pin.sym} 480 2400 0 0 {name=l170 lab=VSS}
+T {output common-mode sense} 540 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2400 0 0 {name=CSA model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 2370 0 1 {name=l171 lab=OUTP}
+C {lab_pin.sym} 1000 2430 0 1 {name=l172 lab=cms}
+T {sense zero near 1 MHz} 1040 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2400 0 0 {name=CSB model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2370 0 1 {name=l173 lab=OUTN}
+C {lab_pin.sym} 1500 2430 0 1 {name=l174 lab=cms}
+T {sense zero near 1 MHz} 1540 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 2400 0 0 {name=M10 L=0.5 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 2370 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 1980 2400 0 0 {name=l176 lab=cms}
+C {lab_pin.sym} 2020 2430 0 1 {name=l177 lab=ctail}
+C {lab_pin.sym} 2020 2400 0 1 {name=l178 lab=VSS}
+T {low-Vt pair, inputs at VDD/2} 2040 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 2400 0 0 {name=M11 L=0.5 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2520 2370 0 1 {name=l179 lab=pcm}
+C {lab_pin.sym} 2480 2400 0 0 {name=l180 lab=vcm_out}
+C {lab_pin.sym} 2520 2430 0 1 {name=l181 lab=ctail}
+C {lab_pin.sym} 2520 2400 0 1 {name=l182 lab=VSS}
+T {low-Vt pair, inputs at VDD/2} 2540 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 2400 0 0 {name=M12 L=2 W=40 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 2370 0 1 {name=l183 lab=ctail}
+C {lab_pin.sym} 2980 2400 0 0 {name=l184 lab=nbias}
+C {lab_pin.sym} 3020 2430 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} 3020 2400 0 1 {name=l186 lab=VSS}
+T {common-mode tail, 20 uA} 3040 2330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3500 2400 0 0 {name=MPC L=4 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3520 2370 0 1 {name=l187 lab=VDD}
+C {lab_pin.sym} 3480 2400 0 0 {name=l188 lab=pcm}
+C {lab_pin.sym} 3520 2430 0 1 {name=l189 lab=pcm}
+C {lab_pin.sym} 3520 2400 0 1 {name=l190 lab=VDD}
+T {10 uA at balance, 4 x into M7C} 3540 2330 0 0 0.2 0.2 {}

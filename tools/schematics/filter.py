@@ -96,6 +96,12 @@ capacitor("CCMA", "a1", "cmn", COMMON_MODE_BYPASS_SIDE, 1,
           "5 pF across RCA, so the load gates follow a common-mode step at once")
 capacitor("CCMB", "a2", "cmn", COMMON_MODE_BYPASS_SIDE, 1, "as CCMA")
 
+# At power-up in hold the first stage can settle with its inputs near VDD and the pair cut off.
+fet(N, "MNCLA", "VDD", "vgp", "a1", "VSS", 2, 0.5,
+    "anti-latch: off at the 0.6 V inputs; with vgp near VDD it feeds the load more than 1/8 of "
+    "M7's current, so M6A pulls OUTP down")
+fet(N, "MNCLB", "VDD", "vgn", "a2", "VSS", 2, 0.5, "anti-latch, as MNCLA")
+
 # second stage and compensation
 fet(NL, "M6A", "OUTP", "a1", "VSS", "VSS", OUTPUT_W, OUTPUT_L, "8 x M3A, so 80 uA")
 fet(NL, "M6B", "OUTN", "a2", "VSS", "VSS", OUTPUT_W, OUTPUT_L, "8 x M3B, so 80 uA")

@@ -23,6 +23,15 @@ def nand(name, a, b, y, note):
     fet("pfet_01v8", "MP" + name + "B", y, b, "VDD", "VDD", 1.0, 0.15, 1, "NAND pull-up, 1 um")
 
 
+# At the end of hold R_b must open before the phase changes, or it takes part of the first half
+# step with it and leaves the outputs a DC error that the pulses then need hundreds of us to remove.
+# Each phase is therefore held on until D_S after hold falls.
+inv("HDA", "hold", "hd_a", note="D_S after hold, as DL")
+resistor("RHD", "hd_a", "hd_b", "VSS", 38, "0.35", "43 kOhm")
+capacitor("CHD", "hd_b", "VSS", 8, 8, note="0.13 pF")
+inv("HDB", "hd_b", "hold_d")
+inv("HDC", "hold_d", "hold_d_n")
+
 # Phases with an equalizing gap. At each edge the old phase opens at once, the input plates are
 # shorted D_S later, and the new phase closes D_S after the short opens at D_L. The bias pulse
 # falls inside the short, when the output sits at the middle of its chopped swing, so that R_b
@@ -37,13 +46,14 @@ for k in ("1", "2"):
     inv("LL%sA" % k, "p" + k, "l%sa" % k, note="D_L: about 55 ns, the same R and C kinds")
     resistor("RLL" + k, "l%sa" % k, "l%sb" % k, "VSS", 144, "0.35", "160 kOhm with 0.5 pF")
     capacitor("CLL" + k, "l%sb" % k, "VSS", 15.65, 15.65, note="0.5 pF")
-    inv("LL%sB" % k, "l%sb" % k, "a%s_n" % k, note="squares the RC edge")
-    inv("LL%sC" % k, "a%s_n" % k, "a" + k)
+    inv("LL%sB" % k, "l%sb" % k, "a" + k, note="squares the RC edge")
+    inv("LL%sC" % k, "a" + k, "a%s_n" % k)
     inv("LS%sA" % k, "a" + k, "s%sa" % k, note="D_S after D_L, as DL")
     resistor("RLS" + k, "s%sa" % k, "s%sb" % k, "VSS", 38, "0.35", "43 kOhm")
     capacitor("CLS" + k, "s%sb" % k, "VSS", 8, 8, note="0.13 pF")
     inv("LS%sB" % k, "s%sb" % k, "b" + k)
-    nand("EN" + k, "p" + k, "b" + k, "en%s_x" % k, "closes D_L + D_S after the edge, opens at once")
+    nand("HO" + k, "ph%s_n" % k, "hold_d_n", "p%sh" % k, "the phase, or D_S after hold")
+    nand("EN" + k, "p%sh" % k, "b" + k, "en%s_x" % k, "closes D_L + D_S after the edge, opens at once")
     inv("ED%sA" % k, "en%s_x" % k, "en" + k, 2, 4, 2, note="drives the nMOS gates")
     inv("ED%sB" % k, "en" + k, "en%s_n" % k, 2, 4, 2, note="drives the pMOS gates")
     nand("EQ" + k, "p%sd" % k, "a%s_n" % k, "eq%s_x" % k, "short from D_S to D_L after the edge")
@@ -67,7 +77,11 @@ inv("BPD2", "q2", "q3")
 inv("BPD3", "q3", "q4")
 nand("PLS", "bp", "q4", "pulse_n", "low for t_p after the rising edge")
 inv("HLD", "hold", "hold_n")
-nand("RBE", "pulse_n", "hold_n", "rb_en", "R_b switch on for the pulse or in hold")
+inv("PLI", "pulse_n", "pulse")
+# The pulse passes only inside the plate short, so the edge at the end of hold, which has no short,
+# gets none.
+nand("PLE", "pulse", "eq", "pulse_eq_n", "pulse inside the short")
+nand("RBE", "pulse_eq_n", "hold_n", "rb_en", "R_b switch on for the pulse or in hold")
 inv("PSA", "pass", "pass_n", 1, 2, note="deadband switch driver")
 inv("PSB", "pass_n", "pass_on", 1, 2)
 
