@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist schematics rtl layout layout_plot test channel signoff headroom clean
+.PHONY: all netlist schematics rtl layout layout_plot test channel signoff headroom crossings clean
 
 all: netlist rtl layout
 
@@ -67,6 +67,39 @@ headroom: all
 	  cat build/$$bench.log; \
 	  grep -q "^$$bench ss_cold: .*$$figure=" build/$$bench.log || { echo "$$bench printed no $$figure"; exit 1; }; \
 	done
+
+# Block benches at the crossings of benches/crossings.toml, one run at a time, because each run of a
+# configuration empties its output folder. Each run gets a folder of its own under build/crossings,
+# where its main figures are looked for, since signoff sim can exit 0 with nothing printed.
+CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_passives_low ss_hot_passives_low \
+	ff_hot_passives_high
+CROSSING_BENCHES := startup:settle_us pair:residual_k,ratio_27 chopper_ron:chopper_ron_max_ohm \
+	loop_preamp:pm_deg,cm_pm_deg,gain_db,tau_ns drivers:gap_ns,tp_max_ns,pulse_clear_ns \
+	oneshot:td_ns_m40,td_ns_125,deadband_fit_k loop_filter:pm_deg,cm_pm_deg,filter_loop_fit_k \
+	filter_step:settle_us switch_path:switch_path_fit_k
+crossings: all
+	@mkdir -p build/crossings; status=0; start=$$(date +%s); \
+	for entry in $(CROSSING_BENCHES); do \
+	  bench=$${entry%%:*}; figures=$$(echo $${entry#*:} | tr , ' '); \
+	  for corner in $(CROSSING_CORNERS); do \
+	    out=build/crossings/$$bench.$$corner; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out $$out > $$out.log 2>&1; \
+	    line="$$bench $$corner:"; \
+	    for figure in $$figures; do \
+	      value=$$(cat $$out/spec/$$bench/$$corner/run.log $$out/spec/$$bench/$$corner/post.log 2>/dev/null | \
+	        sed -n "s/^ *$$figure *= *\([-+0-9.eE]*\) *$$/\1/p" | tail -n 1); \
+	      if [ -n "$$value" ]; then line="$$line $$figure=$$(printf '%.4g' $$value)"; \
+	      else line="$$line $$figure missing"; status=1; fi; \
+	    done; \
+	    met=$$(sed -n 's/^row \([^,]*\), met .*/\1/p' $$out.log | paste -sd ' '); \
+	    missed=$$(grep '^row ' $$out.log | grep -v '^row [^,]*, met ' | sed 's/^row \([^,]*\),.*/\1/' | paste -sd ' '); \
+	    [ -z "$$missed" ] || status=1; \
+	    [ -n "$$met$$missed" ] || { missed="no row printed"; status=1; }; \
+	    echo "$$line; rows met: $${met:-none}; missed: $${missed:-none}"; \
+	  done; \
+	done; \
+	echo "crossings took $$(( ($$(date +%s) - start) / 60 )) min; logs in build/crossings"; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -43,8 +43,11 @@ igp 0 xdut.vgp dc 0 ac {ig}
 ign 0 xdut.vgn dc 0 ac {-ig}
 iop 0 xdut.outp dc 0 ac {io}
 ion 0 xdut.outn dc 0 ac {-io}
-* the hold point: without it the solver can land on the state with both pair sides cut off
+* The hold point: without it the solver can land on the state with both pair sides cut off. The
+* load's nodes are set too, because at ff and -40 C the nine fixtures together found no operating
+* point from the demodulator switch's far side at 0 V, although each fixture alone did.
 .nodeset v(xdut.vgp)=0.45 v(xdut.vgn)=0.45 v(xdut.outp)=0.45 v(xdut.outn)=0.45 v(xdut.x1p)=0.55 v(xdut.x1n)=0.55
++ v(outp_pre)=0.45 v(outn_pre)=0.45 v(dp)=0.45 v(dn)=0.45
 .ends
 
 vdd vdd 0 {vdd}

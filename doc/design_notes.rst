@@ -276,6 +276,131 @@ Step at ss_hot (attempt 1)
    100 us after the step the output at ss_hot is still 0.44 K short of its final value on average,
    and the worst instant reads 0.52 K. The other corners read 0.12 to 0.22 K.
 
+Crossed corners
+---------------
+
+The locked corners pair ss with 1.62 V and ff with 1.98 V, and move the passives with the
+transistors. The specification's ranges also allow the five crossings below. ``make crossings``
+runs the shortest bench of each block at each of them, one run after another, from
+``benches/crossings.toml``, which CI does not run. It holds each bench to the rows of
+``signoff/blocks.toml`` and the locked rows that the bench carries. Two rows differ from their originals. The chopper's 1 kOhm, which
+``signoff/blocks.toml`` holds at ss_cold alone, holds at every crossing, and the filter's step is
+held to the 100 us that the budget leaves the R and C corners instead of the 70 us at typical.
+
+======================  =======  ======  ======  ========
+corner                  process  supply  temp    passives
+======================  =======  ======  ======  ========
+ss_cold_1v98            ss       1.98 V  -40 C   high
+ff_hot_1v62             ff       1.62 V  125 C   low
+ss_cold_passives_low    ss       1.62 V  -40 C   low
+ss_hot_passives_low     ss       1.62 V  125 C   low
+ff_hot_passives_high    ff       1.98 V  125 C   high
+======================  =======  ======  ======  ========
+
+The figures below come from the second schematic run of ``make crossings``, after the loop bench's
+fix described below. The run took 18 minutes on one thread. Benches that sweep their own
+temperatures (pair, drivers, oneshot, switch_path and the factors of loop_filter) read the same at
+ss_cold_passives_low and ss_hot_passives_low. A star marks a missed row.
+
+===========  ============================  ===========  ===========  ===========  ===========  ===========
+bench        figure (limit)                ss_cold      ff_hot       ss_cold      ss_hot       ff_hot
+                                           _1v98        _1v62        _passives    _passives    _passives
+                                                                     _low         _low         _high
+===========  ============================  ===========  ===========  ===========  ===========  ===========
+startup      settling (20 us)              1.24 us      1.59 us      1.89 us      2.17 us      1.24 us
+pair         residual after fit (0.25 K)   0.116 K      0.124 K      0.122 K      0.122 K      0.111 K
+pair         F8/F1 at 27 C (7.92 to 8.08)  7.997        7.996        7.996        7.996        7.997
+chopper_ron  largest R_on (1 kOhm)         115 Ohm      245 Ohm      833 Ohm      415 Ohm      97 Ohm
+loop_preamp  phase margin (60 deg)         85.6 deg     76.8 deg     79.0 deg     75.9 deg     82.0 deg
+loop_preamp  common mode (45 deg)          70.2 deg     64.3 deg     63.2 deg     62.3 deg     70.3 deg
+loop_preamp  open-loop gain (60 dB)        63.7 dB      55.6 dB *    62.1 dB      58.9 dB *    60.4 dB
+loop_preamp  time constant (no row)        6.03 ns      7.60 ns      5.23 ns      7.19 ns      8.56 ns
+drivers      break-before-make (1 ns)      5.10 ns      2.98 ns      2.96 ns      2.96 ns      5.38 ns
+drivers      pulse end to pass (10 ns)     67.5 ns      68.4 ns      67.9 ns      67.9 ns      67.6 ns
+oneshot      t_d at -40 and 125 C          120, 133 ns  76, 81 ns    74, 81 ns    74, 81 ns    125, 138 ns
+oneshot      bow of t_d (3 ns)             0.76 ns      0.74 ns      0.26 ns      0.26 ns      0.48 ns
+oneshot      after ph1 against ph2 (1 ns)  0.13 ns      0.15 ns      0.06 ns      0.06 ns      0.12 ns
+oneshot      change with VDD (20 ns/V)     0.17 ns/V    0.85 ns/V    1.82 ns/V    0.54 ns/V    0.63 ns/V
+oneshot      fit error of t_d (0.05 K)     0.069 K *    0.011 K      0.033 K      0.033 K      0.061 K *
+loop_filter  phase margin (55 deg)         74.7 deg     62.2 deg     63.7 deg     59.6 deg     73.3 deg
+loop_filter  common mode (45 deg)          116.8 deg    96.0 deg     100.9 deg    93.7 deg     114.3 deg
+loop_filter  first stage common mode (45)  83.3 deg     81.2 deg     79.1 deg     80.6 deg     84.1 deg
+loop_filter  fit error of factor (0.05 K)  0.002 K      0.140 K *    0.040 K      0.040 K      0.008 K
+filter_step  settling to 1.25% (100 us)    52.1 us      34.8 us      30.7 us      33.7 us      59.1 us
+switch_path  fit error of factor (0.05 K)  0.013 K      0.022 K      0.035 K      0.035 K      0.006 K
+===========  ============================  ===========  ===========  ===========  ===========  ===========
+
+``signoff/blocks.toml`` now runs at the four crossings where a row missed (all but
+ss_cold_passives_low), so its rows hold them in CI. It also holds the preamplifier's two locked
+margins there (``preamp_stability_crossed`` and ``preamp_cm_stability_crossed``), because the
+locked rows reach only the locked corners. The three rows that miss stand in ``signoff/pending``.
+
+Loop bench without an operating point at ff and -40 C
+   In the first run ``loop_preamp`` gave no figure at ff_hot_passives_high, and it gives none at
+   the locked ff_hot either. Its temperature loop found no operating point at -40 C with ff models,
+   although each state's three fixtures found one alone. Nodesets of 0.45 V on the load's nodes
+   (outp_pre, outn_pre and the demodulator switch's far side) fix it, and the operating point is
+   the one that the fixtures find alone. The bench's figures at tt, ss_hot and ff_hot did not move
+   (80.82 deg, 66.91 deg, 61.80 dB and 6.685 ns at tt, from ``signoff sim`` on the schematic
+   before and after).
+
+Preamplifier gain at 1.62 V when hot
+   The open-loop gain misses at ff_hot_1v62 and ss_hot_passives_low. On the present bench, whose
+   load is the filter's input network, it misses at the locked ss_hot (59.5 dB) and ff_hot
+   (59.9 dB) too. vcm_pre is VDD/4, so at 1.62 V the input pair's gates sit at 0.405 V while its drains
+   sit at the second stage's VGS (0.548 V at ff and 125 C). The pair keeps 0.34 V across it against
+   a VDSAT of 0.17 V, its output conductance (11.9 uS) is three times the load's, and the first
+   stage gives only 25.6 dB. The second stage gives 30 dB into the filter's 60 kOhm at low passives.
+
+   A sizing within the present topology meets the row: input pair L = 1.5 um, second stage
+   W = 96 um in 24 fingers, and Miller capacitors of 12.8 um by 12.8 um (0.33 pF). Schematic runs of
+   ``loop_preamp`` on a copy of the netlist give 60.5 dB at ff_hot_1v62 and at least 62.7 dB
+   elsewhere, a phase margin of at least 71.4 deg (75.7 deg now), a common-mode margin of at least
+   57.6 deg (61.3 deg now) and 7.03 ns at tt (6.69 ns now). It is not made here. The core is drawn,
+   so its sizes are also in ``layout/preamp_core.tcl`` and a new layout needs DRC, LVS and
+   extraction again. Its slower loop also needs the whole-channel deadband bench, which was not run.
+
+Filter loop gain at 1.62 V when hot
+   At ff_hot_1v62 the filter amplifier's loop gain falls from 1361 at -40 C to 683 at 125 C, and
+   its factor leaves 0.140 K after the fit. The amplifier's input common mode follows the supply
+   (about 0.55 V at 1.62 V), while its loads' VGS does not (0.55 V at 125 C). With the low-Vt pair's
+   VSG of only 0.32 V at ff and 125 C, the pair keeps 309 mV against a VDSAT of 0.16 V. The high
+   output (1.11 V) also leaves its sources M7F and M7C 0.51 V against VDSATs of 0.30 and 0.36 V.
+   Two sizings were tried on copies of the netlist. The pair at L = 4 um gave 0.100 K, and with
+   every pMOS of the bias mirrors and output sources twice as wide as well it gave 0.074 K. Neither
+   meets 0.05 K, and both move the filter's noise and headroom. The first stage needs more room at
+   1.62 V than its present bias points give, so the filter is unchanged and the row is pending.
+
+Deadband drift at high passives
+   The fit error of t_d misses at ss_cold_1v98 (0.069 K) and ff_hot_passives_high (0.061 K), as
+   it does at the locked ss_cold and ss_hot (0.071 K). With high passives t_d = R_t C_t is 120 to
+   138 ns, and its drift grows with it. A shorter t_d lowers the error in proportion, but 0.05 K at
+   ss_cold needs about 29% less, which leaves 57 ns at ff_hot_1v62 and 125 C, where eight
+   closed-loop time constants of the preamplifier take 61 ns. No sizing of the one-shot meets both,
+   so the row stays pending.
+
+The switch drivers' own bench, ``benches/drivers.sp``, feeds preamp_drivers from sources with the
+timing bridges' 0.5 ns edges and loads it with the core itself, whose switch gates are the real
+load. pass comes from a source as the one-shot drives it. It falls 0.53 ns after each phase edge
+and rises 70 ns later, under the shortest t_d of any corner. The gap is taken at half the supply,
+which is on the safe side for switches that carry 0.8 to 0.95 V. At the locked corners
+(``signoff sim signoff/blocks.toml drivers``, schematic) the bench reads:
+
+=======  ==================  ===========  ======================  =========================
+corner   break-before-make   t_p          pulse end to pass rise  pulse start to switch open
+=======  ==================  ===========  ======================  =========================
+tt       4.00 ns             1.81 ns      68.0 ns                 -0.67 ns
+ss_cold  5.02 ns             2.41 ns      66.9 ns                 -0.68 ns
+ss_hot   5.02 ns             2.41 ns      66.9 ns                 -0.68 ns
+ff_hot   3.11 ns             1.34 ns      68.5 ns                 -0.65 ns
+=======  ==================  ===========  ======================  =========================
+
+The gap is the smaller of both directions and t_p the shortest over -40 to 125 C. The R_b pulse
+starts about 0.65 ns before the deadband switch has opened at every corner, because pass falls
+after the one-shot's own delay and two inverters, while bias_pulse passes through only four gates.
+In that time C_p (about 20 fF) can take at most about 2 fC from the output, against 15 pC of signal
+charge in a half period, and it does so identically in every half period. No row holds it.
+
 Benches
 -------
 

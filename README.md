@@ -138,9 +138,13 @@ the four corners of signoff/isoblank.limits.toml (tt; ss at 1.62 V and -40 or 12
 channel once for each condition, because ngspice's Icarus co-simulation does not survive a second
 transient in one session. signoff/blocks.toml holds the block benches that the design review asks for
 (the PNP pair, the one-shot, the chopper's on-resistance, the filter's step, the preamplifier's time
-constant and gain, and the error after the fit that the filter amplifier's loop gain and the switches'
-on-resistance each leave from -40 to 125 C). `make headroom` prints the operating-point listing at
-ss, 1.62 V and -40 C.
+constant and gain, the switch drivers' break-before-make and bias pulse, and the error after the fit
+that the filter amplifier's loop gain and the switches' on-resistance each leave from -40 to 125 C).
+It also runs at the four crossings of supply and passives where `make crossings` found a miss.
+`make headroom` prints the operating-point listing at ss, 1.62 V and -40 C. `make crossings` runs
+the shortest bench of each block at five crossings of supply, process and passives that the locked
+corners leave out, from benches/crossings.toml, which CI does not run (18 minutes on one thread).
+The design notes record its results under Crossed corners.
 
 The whole-channel benches start from VDD = 0, release the reset as soon as the supply is final, and
 drive CLK and RST_N through a source resistance with 1 ns edges. The PNP arrays sit at the far end of
