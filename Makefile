@@ -74,7 +74,7 @@ headroom: all
 CROSSING_CORNERS := ss_cold_1v98 ff_hot_1v62 ss_cold_passives_low ss_hot_passives_low \
 	ff_hot_passives_high
 CROSSING_BENCHES := startup:settle_us pair:residual_k,ratio_27 chopper_ron:chopper_ron_max_ohm \
-	loop_preamp:pm_deg,cm_pm_deg,gain_db,tau_ns drivers:gap_ns,tp_max_ns,pulse_clear_ns \
+	loop_preamp:pm_deg,cm_pm_deg,gain_db,tau_ns drivers:gap_ns,pulse_settle_ns,pulse_clear_ns \
 	oneshot:td_ns_m40,td_ns_125,deadband_fit_k loop_filter:pm_deg,cm_pm_deg,filter_loop_fit_k \
 	filter_step:settle_us switch_path:switch_path_fit_k
 crossings: all

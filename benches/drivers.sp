@@ -1,4 +1,4 @@
-* preamp_drivers: break-before-make and the bias pulse in the deadband, over temperature
+* preamp_drivers: the phases' equalizing gap and the bias pulse inside it, over temperature
 
 .param tph = 4.7619u
 .param edge = 0.5n
@@ -27,7 +27,7 @@ Vpass pass 0 pwl(0 0 {t0 + pass_low} 0 {t0 + pass_low + edge} {vdd}
 + {t1 + pass_fall} {vdd} {t1 + pass_fall + edge} 0 {t1 + pass_low} 0 {t1 + pass_low + edge} {vdd}
 + {t2 + pass_fall} {vdd} {t2 + pass_fall + edge} 0 {t2 + pass_low} 0 {t2 + pass_low + edge} {vdd})
 
-Xdut vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n rb_en pass_on pass_n preamp_drivers
+Xdut vdd 0 ph1 ph2 bias_pulse hold pass en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n preamp_drivers
 
 * The core is the drivers' load: its chopper, R_b and deadband switch gates, with the emitters at
 * 0.9 V behind their source resistance and the filter's input network on its outputs.
@@ -37,7 +37,7 @@ ve1 e1 0 0.9
 ve8 e8 0 0.9
 rs1 e1 s1 3.6k
 rs8 e8 s8 1.3k
-xcore vdd 0 s1 s8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
+xcore vdd 0 s1 s8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibias vcm_pre outp_pre outn_pre preamp_core
 * keep the sizes equal to cells/filter.sch
 xmsp outp_pre vdd dp 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmsn outn_pre vdd dn 0 sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -50,29 +50,31 @@ vfload fload 0 {vdd/3}
 .nodeset v(xcore.vgp)=0.45 v(xcore.vgn)=0.45 v(xcore.outp)=0.45 v(xcore.outn)=0.45 v(xcore.x1p)=0.55 v(xcore.x1n)=0.55
 
 .control
-save en1 en1_n en2 en2_n rb_en pass_on pass_n
+save en1 en1_n en2 en2_n eq eq_n rb_en
 * Loop variables are made before the first analysis, so that they stay in the constants' plot.
 let temps = vector(4)
 let temps[0] = -40
 let temps[1] = 27
 let temps[2] = 85
 let temps[3] = 125
-let gap12 = vector(4)
-let gap21 = vector(4)
-let widths = vector(4)
-let leads = vector(4)
+let gaps = vector(4)
+let settles = vector(4)
 let clears = vector(4)
+let widths = vector(4)
 let failures = 0
 let k = 0
 let m = 0
 let tk = 0
 let half = 0
 let at_edge = 0
-let db_open = 0
-let db_close = 0
-let width_now = 0
-let lead_now = 0
+let old_off = 0
+let eq_on = 0
+let eq_off = 0
+let new_on = 0
+let gap_now = 0
+let settle_now = 0
 let clear_now = 0
+let width_now = 0
 while k < 4
   let tk = temps[k]
   reset
@@ -83,118 +85,78 @@ while k < 4
   option trtol = 1
   tran 0.05n 10.2u 0 2n
   let half = 0.5 * v(vdd)[0]
-  let widths[k] = 0
-  let leads[k] = 1
-  let clears[k] = 1
-
-  * break-before-make in both directions
-  let a1 = -1
-  let b1 = -1
-  let c1 = -1
-  let d1 = -1
-  let a2 = -1
-  let b2 = -1
-  let c2 = -1
-  let d2 = -1
-  meas tran a1 when v(en1)=$&half fall=1 td=$&t1
-  meas tran b1 when v(en1_n)=$&half rise=1 td=$&t1
-  meas tran c1 when v(en2)=$&half rise=1 td=$&t1
-  meas tran d1 when v(en2_n)=$&half fall=1 td=$&t1
-  meas tran a2 when v(en2)=$&half fall=1 td=$&t2
-  meas tran b2 when v(en2_n)=$&half rise=1 td=$&t2
-  meas tran c2 when v(en1)=$&half rise=1 td=$&t2
-  meas tran d2 when v(en1_n)=$&half fall=1 td=$&t2
-  echo "temp $&tk phase 1 to 2: en1 falls $&a1 en1_n rises $&b1 en2 rises $&c1 en2_n falls $&d1"
-  echo "temp $&tk phase 2 to 1: en2 falls $&a2 en2_n rises $&b2 en1 rises $&c2 en1_n falls $&d2"
-  if a1 < t1 | b1 < t1 | c1 < t1 | d1 < t1 | a2 < t2 | b2 < t2 | c2 < t2 | d2 < t2
-    let failures = failures + 1
-  end
-  * A switch is open once both of its gates have crossed, and starts to close when either has.
-  * Half the supply is on the safe side for switches that carry 0.8 to 0.95 V.
-  let gap12[k] = 1e9 * (min(c1, d1) - max(a1, b1))
-  let gap21[k] = 1e9 * (min(c2, d2) - max(a2, b2))
-
-  * bias pulse against the deadband switch after each phase edge
   let m = 1
   while m < 3
+    let a = -1
+    let b = -1
+    let c = -1
+    let d = -1
+    let e = -1
+    let f = -1
+    let g = -1
+    let h = -1
+    let ps = -1
+    let pe = -1
+    * A switch is open once both of its gates have crossed, and starts to close when either has.
+    * Half the supply is on the safe side for switches that carry 0.8 to 0.95 V.
     if m = 1
       let at_edge = t1
+      meas tran a when v(en1)=$&half fall=1 td=$&at_edge
+      meas tran b when v(en1_n)=$&half rise=1 td=$&at_edge
+      meas tran g when v(en2)=$&half rise=1 td=$&at_edge
+      meas tran h when v(en2_n)=$&half fall=1 td=$&at_edge
     else
       let at_edge = t2
+      meas tran a when v(en2)=$&half fall=1 td=$&at_edge
+      meas tran b when v(en2_n)=$&half rise=1 td=$&at_edge
+      meas tran g when v(en1)=$&half rise=1 td=$&at_edge
+      meas tran h when v(en1_n)=$&half fall=1 td=$&at_edge
     end
-    let pulse_start = -1
-    let pulse_end = -1
-    let on_falls = -1
-    let n_rises = -1
-    let on_rises = -1
-    let n_falls = -1
-    meas tran pulse_start when v(rb_en)=$&half rise=1 td=$&at_edge
-    meas tran pulse_end when v(rb_en)=$&half fall=1 td=$&at_edge
-    meas tran on_falls when v(pass_on)=$&half fall=1 td=$&at_edge
-    meas tran n_rises when v(pass_n)=$&half rise=1 td=$&at_edge
-    meas tran on_rises when v(pass_on)=$&half rise=1 td=$&at_edge
-    meas tran n_falls when v(pass_n)=$&half fall=1 td=$&at_edge
-    if pulse_start < at_edge | pulse_end < pulse_start | on_falls < at_edge | n_rises < at_edge | on_rises < on_falls | n_falls < n_rises
+    meas tran c when v(eq)=$&half rise=1 td=$&at_edge
+    meas tran d when v(eq_n)=$&half fall=1 td=$&at_edge
+    meas tran e when v(eq)=$&half fall=1 td=$&at_edge
+    meas tran f when v(eq_n)=$&half rise=1 td=$&at_edge
+    meas tran ps when v(rb_en)=$&half rise=1 td=$&at_edge
+    meas tran pe when v(rb_en)=$&half fall=1 td=$&at_edge
+    if a < at_edge | b < at_edge | c < at_edge | d < at_edge | e < at_edge | f < at_edge | g < at_edge | h < at_edge | ps < at_edge | pe < ps
       let failures = failures + 1
     end
-    let db_open = max(on_falls, n_rises)
-    let db_close = min(on_rises, n_falls)
-    echo "temp $&tk edge $&m: pulse $&pulse_start to $&pulse_end, deadband switch open at $&db_open, closing at $&db_close"
-    let width_now = 1e9 * (pulse_end - pulse_start)
-    let lead_now = 1e9 * (pulse_start - db_open)
-    let clear_now = 1e9 * (db_close - pulse_end)
-    if m = 1 | width_now > widths[k]
-      let widths[k] = width_now
+    let old_off = max(a, b)
+    let eq_on = min(c, d)
+    let eq_off = max(e, f)
+    let new_on = min(g, h)
+    echo "temp $&tk edge $&m: old phase open $&old_off, short $&eq_on to $&eq_off, pulse $&ps to $&pe, new phase $&new_on"
+    let gap_now = 1e9 * min(eq_on - old_off, new_on - eq_off)
+    let settle_now = 1e9 * (ps - eq_on)
+    let clear_now = 1e9 * (eq_off - pe)
+    let width_now = 1e9 * (pe - ps)
+    if m = 1 | gap_now < gaps[k]
+      let gaps[k] = gap_now
     end
-    if m = 1 | lead_now < leads[k]
-      let leads[k] = lead_now
+    if m = 1 | settle_now < settles[k]
+      let settles[k] = settle_now
     end
     if m = 1 | clear_now < clears[k]
       let clears[k] = clear_now
+    end
+    if m = 1 | width_now > widths[k]
+      let widths[k] = width_now
     end
     let m = m + 1
   end
   let k = k + 1
 end
-
 if failures = 0
-  let gap = vector(2)
-  let gap[0] = vecmin(gap12)
-  let gap[1] = vecmin(gap21)
-  let gap_ns = vecmin(gap)
-  let pulse_lead_ns = vecmin(leads)
+  let gap_ns = vecmin(gaps)
+  let pulse_settle_ns = vecmin(settles)
   let pulse_clear_ns = vecmin(clears)
   let tp_max_ns = vecmax(widths)
   let tp_min_ns = vecmin(widths)
-  let k = 0
-  while k < 4
-    let tk = temps[k]
-    let g = gap12[k]
-    let h = gap21[k]
-    let w = widths[k]
-    let l = leads[k]
-    let c = clears[k]
-    if tk < 0
-      let tag = -tk
-      echo "gap_12_ns_m$&tag = $&g"
-      echo "gap_21_ns_m$&tag = $&h"
-      echo "tp_ns_m$&tag = $&w"
-      echo "pulse_lead_ns_m$&tag = $&l"
-      echo "pulse_clear_ns_m$&tag = $&c"
-    else
-      echo "gap_12_ns_$&tk = $&g"
-      echo "gap_21_ns_$&tk = $&h"
-      echo "tp_ns_$&tk = $&w"
-      echo "pulse_lead_ns_$&tk = $&l"
-      echo "pulse_clear_ns_$&tk = $&c"
-    end
-    let k = k + 1
-  end
   echo "gap_ns = $&gap_ns"
+  echo "pulse_settle_ns = $&pulse_settle_ns"
+  echo "pulse_clear_ns = $&pulse_clear_ns"
   echo "tp_min_ns = $&tp_min_ns"
   echo "tp_max_ns = $&tp_max_ns"
-  echo "pulse_lead_ns = $&pulse_lead_ns"
-  echo "pulse_clear_ns = $&pulse_clear_ns"
 else
   echo "measure failures: $&failures"
 end
