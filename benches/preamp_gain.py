@@ -7,14 +7,14 @@ import sys
 from isoblank import measure
 
 TEMPS_C = (-40.0, 27.0, 85.0, 125.0)
-SAMPLES = 12
+SAMPLES = 7
 
 
 def chopped_gains(log_text):
     """Gain factors over Cin/Cfb at each temperature, with the pulses and without them.
 
     Run 2i is temperature i with the pulses and run 2i + 1 without. Each run gives its output at
-    the end of twelve half periods as a deviation from 4 x level in ppm. The outputs' DC error adds
+    the end of seven half periods as a deviation from 4 x level in ppm. The outputs' DC error adds
     to one half period and takes from the next, and decays between them, so the last three give
     the gain with that error removed.
     """

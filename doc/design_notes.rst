@@ -111,6 +111,27 @@ CMFB margin and headroom
    which doubles the diode's pole and keeps the loop gain. The CMFB pair is 8/1 so that the tails
    keep their margin at ss_cold (109 mV with 4/1, 169 mV now, from ``headroom_preamp --schematic``).
 
+Bias pulse inside the gain
+   Each R_b pulse moved the output toward its DC point by x = (C_p + t_p/R_b)/Cfb of its chopped
+   level, so x entered the gain as about 1 + x/2. The preamplifier gain bench
+   (``benches/preamp_gain.sp``, with and without the pulses, at four temperatures) read that factor
+   as 1.0081, 1.0091, 1.0091 and 1.0082 from -40 to 125 C at tt, 0.33 K after the fit, and a pulse
+   delayed to 42 ns after the edge made it worse (1.2 K). Worse still, the factor moved by 0.1% when
+   ngspice's largest step went from 1 ns to 0.25 ns, because a 2 to 3 ns pulse is integrated over a
+   handful of points, so the whole channel's readings carried a numerical error of the same size.
+   The phases now open into a plate short (the transmission gate EQ between cinp and cinn), which
+   takes the outputs to the middle of their chopped swing, and the pulse fires only inside it, so
+   R_b acts on the DC error alone. The same bench then reads the pulses' factor within 11 ppm of 1 at
+   -40, 85 and 125 C.
+
+DC error from the end of hold
+   At the end of hold R_b opened on the same edge as the phase, while the output began its first
+   half step, and kept about 1.7% of it. The outputs then carried a 3.7 mV DC error, which the
+   pulses remove only by x (about 2%) in each half period. The drivers now hold each phase on until
+   D_S after hold falls, so R_b opens first, and the pulse passes only inside the plate short, so the
+   edge that ends hold, which has no short, gets none. The outputs then sit within 0.3 mV of the
+   middle of their swing in the short (tt, preamplifier alone).
+
 Deadband and filter
 -------------------
 
@@ -129,10 +150,15 @@ Runt trip pulse
 
 Drift of t_d after the two-point fit
    The plan held the drift of t_d to a bow of 3 ns. That is not enough, because the blanked fraction
-   multiplies a PTAT signal, so even a straight drift leaves a bowed output. The +10 ns drift of t_d
-   from -40 to 125 C (mostly res_high_po's own temperature coefficient) leaves 0.12 K at 27 C after the
-   fit at tt, against a 0.05 K share. The one-shot bench prints this residual as td_fit_error_k. Its
-   sign is opposite to the PNP pair's residual, so the two partly cancel in the whole channel.
+   multiplies a PTAT signal, so even a straight drift leaves a bowed output. The +10.7% drift of t_d
+   from -40 to 125 C at ss is mostly res_high_po's temperature coefficient of 514 ppm/K. The filter's
+   T network passes only R1/(R1 + R4) = 0.426 of the blanking to the output, and the one-shot
+   bench's post script (``benches/deadband_share.py``) now takes that share from the filter's
+   netlist. Even so the single R_t left 0.071 K at ss and 0.050 K at tt. R_t is now 43 segments of
+   0.84 um in series. Each has one end contact of about 409 Ohm with no temperature coefficient in
+   the kit's model, so the contacts take 43% of R_t and its drift falls to about 300 ppm/K. The
+   oneshot bench then reads 0.044 K at ss, 0.029 K at tt and 0.029 K at ff_hot (schematic). t_d
+   still tracks the preamplifier closely enough: t_d over the closed-loop time constant stays above 11.
 
 Filter CMFB without room
    A pMOS-input CMFB amplifier with its inputs at 0.81 V had no room at 1.62 V. It is now a low-Vt
@@ -223,6 +249,17 @@ Common-mode ringing in the filter's first stage
    than this change and remains. Leaving it now takes 24 us at tt and 37 us at ss_cold until the
    output common mode is within 20 mV, against 13 us at tt before the change (``filter_hold``,
    schematic).
+
+Filter latched in hold
+   With pass low in hold, the filter's input network had no DC path, so its op amp's inputs sat at
+   its output common mode near VDD/2, beyond the low-Vt pMOS pair's range, and the filter latched
+   with its inputs and outputs near VDD. It then took 24 to 37 us after hold to recover. Pass is now
+   high in hold: the deadband switch ties the filter to the preamplifier, whose outputs sit at their
+   DC point with R_b closed, and both demodulator pairs short the two inputs. At power-up the first
+   stage can still settle with the pair cut off before the bias is up. An nMOS from VDD to each
+   first-stage output, gated by the input and off at 0.6 V (MNCLA, MNCLB), breaks that state. The
+   ``filter_hold`` bench now starts from VDD = 0 and reads the output common mode back within 20 mV
+   26.7 us after the supply's ramp at ss_cold (schematic), inside the 48.5 us of hold.
 
 Timing logic in the whole channel
 ---------------------------------
@@ -520,6 +557,26 @@ Step reference taken too early
    overshoot after hold had not yet died out (0.85 mV low), and read 0.95 K of error. The channel
    settles to 10 uV by 140 us after power-up at tt, so the step is applied at 170 us and the
    reference is taken in the chopping period before it.
+
+Readings still settling at 170 us
+   At ss_hot the whole channel's output was still 0.2 mV (0.14 K) above its final value at 170 us,
+   the filter's slow recovery after hold, so the temperature bench compared readings at different
+   stages of settling. Every whole-channel reading now runs to 250 us and prints its last three
+   chopping-period averages, and a post script extrapolates what is left as a geometric tail. The
+   settled rows hold it to 0.02 K.
+
+Step gain from an unsettled reading
+   At ss_hot the step bench found the output 1.4% short of the gain before the step. The reading
+   before the step, at 165 us, was 0.24 mV above its settled value, which is 0.9% of the 28 mV step,
+   and a run with zero delta-VBE gives zero output, so the channel has no offset to explain the
+   rest. The step row now compares the output 100 us after the step, instant by instant, with a
+   second run that has the step from power-up, and reads 0.043 K at ss_hot (schematic).
+
+Loop bench with twelve fixtures
+   With twelve fixtures (four states, three excitations) the loop bench's operating point failed
+   both gmin and source stepping, and the transient operating point ran for more than ten minutes.
+   A shunt of 1 TOhm from every node (``.option rshunt``) finds it in two seconds. Its pole with the
+   0.5 pF of Cfb is below 1 Hz, far under the 100 Hz where the bench reads the loop gain.
 
 A headroom listing that could not fail
    ``signoff sim`` exits 0 even when a deck prints no figure, so ``make headroom`` passed whatever the

@@ -13,7 +13,7 @@ def log_of(runs):
     """run index -> (gain, DC error, decay); deviations in ppm as the deck echoes them."""
     lines = []
     for k, (gain, error, ratio) in runs.items():
-        for j in range(1, 13):
+        for j in range(1, 8):
             magnitude = gain + (-1) ** j * error * ratio ** j
             lines.append(f"deviation_{k}_{j} = {1e6 * (magnitude - 1):.4f}")
     return "\n".join(lines) + "\n"
