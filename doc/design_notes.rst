@@ -241,11 +241,11 @@ The core is drawn by ``layout/preamp_core.tcl`` from the kit's Magic generators 
 The capacitor array sits on top, with the two R_b banks of ten 67.4 um segments beside it and the
 Miller capacitors and nulling resistors at the ends. Each R_b switch sits right under the far end
 of its bank. Below the array are two rows of transistors, the pMOS of the OTA with the input pair
-in the middle, and the nMOS of the OTA with the chopper and the deadband switches. The input pair
-is one run of 24 fingers on a shared diffusion in the order A B B A, so the two devices share
-their centroid. Each row sends m3 lines up to a channel of m4 buses above it, the R_b switches send
-theirs down into the upper channel, the array and the resistors come down to it on m5, and m3
-risers at both ends join the two channels. ``make layout_plot`` draws
+in the middle, and the nMOS of the OTA with the chopper, the plate short and the deadband
+switches. The input pair is one run of 24 fingers on a shared diffusion in the order A B B A, so
+the two devices share their centroid. Each row sends m3 lines up to a channel of m4 buses above
+it, the R_b switches send theirs down into the upper channel, the array and the resistors come
+down to it on m5, and m3 risers at both ends join the two channels. ``make layout_plot`` draws
 ``doc/preamp_core_klayout.png`` with KLayout.
 
 Straps half a micron low
@@ -297,26 +297,39 @@ A wider deadband switch
    A copy with the deadband switch pair at nMOS W = 16 um, nf = 4 and pMOS W = 8 um, nf = 2, changed
    in its table line and on the schematic netlist alone, passed DRC, LVS and extraction.
 
+Plate short
+   The transmission gate EQ between cinp and cinn sits in the middle of the lower row, between
+   MNCMD and MNCMR, halfway between the two halves of the chopper. MPEQ is drawn flipped, so the
+   stubs of cinp and cinn mirror each other about the centre of the row, and each plate gets the
+   same diffusion area of the gate (4.8 um2). The cinp and cinn buses of the lower channel now run
+   from their risers to the middle of the row, which adds 22.9 fF of wiring to cinp and 24.1 fF to
+   cinn (``signoff extract`` of the layout before and after the change). The eq and eq_n buses sit
+   above en2_n and make the lower channel 1.8 um taller. The first build passed DRC and LVS, and the
+   fault patch only needed its line numbers moved.
+
 The figures below come from ``signoff run signoff/preamp_core.toml -j 2`` on the extracted layout
-(capacitance only), and the schematic's column from ``signoff sim signoff/blocks.toml loop_preamp
---corner tt --schematic``. The run passed DRC (KLayout's deck and Magic's full rules), LVS, and the
-planted fault ``cin_unit_wrong_side``, which LVS refused. It missed ``preamp_loop_fit`` at every
+with the plate short (capacitance only), and the schematic's from ``signoff sim signoff/blocks.toml
+loop_preamp --corner CORNER``. The run passed DRC (KLayout's deck and Magic's full rules), LVS, and
+the planted fault ``cin_unit_wrong_side``, which LVS refused. It missed ``preamp_loop_fit`` at every
 corner, which is open.
 
-======================================  ==========  =========  =========  ==========
-figure                                  schematic   tt         ss_cold    ff_hot
-======================================  ==========  =========  =========  ==========
-area (preamp_core.area_um2)                         35603 um2
-wiring capacitance (.wiring_fF)                     2065 fF
-phase margin, worst state               72.8 deg    74.1 deg   77.6 deg   71.1 deg
-common-mode phase margin                69.9 deg    62.4 deg   67.0 deg   58.8 deg
-feedback factor, normal state           0.165       0.136      0.140      0.133
-closed-loop time constant               6.64 ns     8.57 ns    7.82 ns    9.30 ns
-open-loop gain                          68.3 dB     68.3 dB    69.4 dB    66.3 dB
-fit error of the closed-loop factor     0.088 K     0.098 K    0.160 K    0.076 K
-======================================  ==========  =========  =========  ==========
+======================================  =========  =========  =========  =========  =========  =========
+\                                       tt                    ss_cold               ff_hot
+--------------------------------------  --------------------  --------------------  --------------------
+figure                                  schematic  extracted  schematic  extracted  schematic  extracted
+======================================  =========  =========  =========  =========  =========  =========
+area (preamp_core.area_um2)                        36004 um2
+wiring capacitance (.wiring_fF)                    2130 fF
+phase margin, worst state               72.8 deg   74.2 deg   77.3 deg   77.7 deg   68.7 deg   71.3 deg
+phase margin, equalize state            87.0 deg   85.7 deg   99.1 deg   96.2 deg   84.1 deg   83.0 deg
+common-mode phase margin                70.0 deg   62.5 deg   74.3 deg   67.0 deg   66.6 deg   59.1 deg
+feedback factor, normal state           0.165      0.136      0.169      0.140      0.160      0.133
+closed-loop time constant               6.65 ns    8.59 ns    6.12 ns    7.84 ns    7.19 ns    9.32 ns
+open-loop gain                          68.3 dB    68.3 dB    69.4 dB    69.4 dB    66.3 dB    66.3 dB
+fit error of the closed-loop factor     0.088 K    0.099 K    0.142 K    0.160 K    0.069 K    0.077 K
+======================================  =========  =========  =========  =========  =========  =========
 
-The time constant is held to 9 ns at tt only.
+The time constant is held to 9 ns at tt only, and the extracted core comes within 5% of it there.
 
 Open rows
 ---------

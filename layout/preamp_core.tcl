@@ -18,6 +18,7 @@ set size(MNCMR)  {nfet_01v8        8      1.0    2}
 set size(MNRB)   {nfet_01v8        0.42   0.15   1}
 set size(CH)     {nfet_01v8_lvt    16     0.15   4    pfet_01v8_lvt        32    0.35   8}
 set size(DB)     {nfet_01v8        16     0.15   4    pfet_01v8            8     0.15   2}
+set size(EQ)     {nfet_01v8_lvt    8      0.15   2    pfet_01v8_lvt        16    0.35   4}
 # capacitors: side of a square MIM unit
 set size(CUNIT)  15.65
 set size(CC)     13.5
@@ -67,7 +68,7 @@ foreach {group names} {
 } {
     foreach name $names {expect $sheet $name {*}$size($group)}
 }
-foreach {group names} {CH {CH1P CH1N CH2P CH2N} DB {DBP DBN}} {
+foreach {group names} {CH {CH1P CH1N CH2P CH2N} DB {DBP DBN} EQ EQ} {
     foreach name $names {
         expect $sheet MN$name {*}[lrange $size($group) 0 3]
         expect $sheet MP$name {*}[lrange $size($group) 4 7]
@@ -229,8 +230,8 @@ proc range {from to {by 1}} {
     return $values
 }
 
-# plain device: outer strips to the source
-proc fet {row name group half source gate drain body x y} {
+# plain device: outer strips to the source, stubs body first or, flipped, body last
+proc fet {row name group half source gate drain body x y {flip 0}} {
     global size
     lassign [lrange $size($group) [expr {4 * $half}] [expr {4 * $half + 3}]] model w l nf
     set wf [expr {double($w) / $nf}]
@@ -244,6 +245,7 @@ proc fet {row name group half source gate drain body x y} {
         if {$l < 0.4} {lappend gates $gate bottom [range 0 [expr {$nf - 1}]]}
     }
     set order [list $body $source $gate $drain]
+    if {$flip} {set order [lreverse $order]}
     if {$wf < 1.2 && $nf != 1} {error "$name: narrow fingers need nf = 1"}
     mos $row $name $model $wf $l $nf $x $y $bars $gates $body [unique $order]
 }
@@ -272,9 +274,9 @@ proc row {name y devices} {
     return [list [expr {-$total / 2}] [expr {$total / 2}] $top]
 }
 
-proc fet_entry {row name group half source gate drain body} {
+proc fet_entry {row name group half source gate drain body {flip 0}} {
     lassign [fet_extent $group $half] width half_h
-    return [list [list fet $row $name $group $half $source $gate $drain $body @X @Y] $width $half_h]
+    return [list [list fet $row $name $group $half $source $gate $drain $body @X @Y $flip] $width $half_h]
 }
 
 # input pair: one row of fingers, A B B A repeated, on a shared diffusion
@@ -296,6 +298,9 @@ proc pair_entry {} {
     return [list $command [slot_width [dict get $geometry half_w] 6] [dict get $geometry half_h]]
 }
 
+# The plate short sits in the middle of the row, halfway between the two halves of the chopper,
+# and MPEQ is flipped so that the stubs of cinp and cinn mirror each other about the centre. Its
+# outer strips go to cinn on the nMOS and to cinp on the pMOS, four strips for each plate.
 set row_b [list \
     [fet_entry row_b MNCH1P CH 0 S1 en1 cinp VSS] \
     [fet_entry row_b MPCH1P CH 1 S1 en1_n cinp VDD] \
@@ -307,6 +312,8 @@ set row_b [list \
     [fet_entry row_b MNLDP MNLD 0 VSS vcmfb x1p VSS] \
     [fet_entry row_b MNCLP MNCL 0 x1p vgp VDD VSS] \
     [fet_entry row_b MNCMD MNCMD 0 VSS vcmfb vcmfb VSS] \
+    [fet_entry row_b MNEQ EQ 0 cinn eq cinp VSS] \
+    [fet_entry row_b MPEQ EQ 1 cinp eq_n cinn VDD 1] \
     [fet_entry row_b MNCMR MNCMR 0 VSS cmref cmref VSS] \
     [fet_entry row_b MNCLN MNCL 0 x1n vgn VDD VSS] \
     [fet_entry row_b MNLDN MNLD 0 VSS vcmfb x1n VSS] \
@@ -334,7 +341,7 @@ set row_a [list \
 # Bus order from the row up. Supplies appear more than once, as shields between the virtual
 # grounds and between nets that would otherwise couple across a gain stage; the extra ones are
 # fed by the supply's riser.
-set order_y {en1 en1_n en2 en2_n pass_on pass_n S1 S8 OUTP_PRE OUTN_PRE VDD cinp cinn
+set order_y {en1 en1_n en2 en2_n eq eq_n pass_on pass_n S1 S8 OUTP_PRE OUTN_PRE VDD cinp cinn
     VSS x1p x1n VDD vcmfb cmref VSS outp outn VSS vgp VDD vgn}
 set order_x {ibias tail cmt1 cmt2 vcm_pre cmref vcmfb VDD x1p x1n VSS outp outn VSS rb_en VSS vgp VDD
     vgn VSS cinp cinn}
@@ -607,7 +614,7 @@ array set ends_y [channel $order_y $channel_y $pitch_y $bus_y [concat $stubs(row
 array set ends_x [channel $order_x $channel_x $pitch_x $bus_x [concat $stubs(row_a) $stubs(row_s) $drops $risers]]
 
 # Ports in the schematic's order, then the inner nets that benches probe, all on m4 buses.
-set ports {VDD VSS S1 S8 en1 en1_n en2 en2_n rb_en pass_on pass_n ibias vcm_pre OUTP_PRE OUTN_PRE}
+set ports {VDD VSS S1 S8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibias vcm_pre OUTP_PRE OUTN_PRE}
 set probes {vgp vgn outp outn cinp cinn x1p x1n tail vcmfb}
 set index 0
 foreach net [concat $ports $probes] {
