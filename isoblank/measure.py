@@ -217,7 +217,7 @@ def alternating_limit(samples):
     """Level V of samples V + (-1)^j E r^j, from their last three.
 
     The chopped output's magnitude at the end of successive half periods carries the outputs' DC
-    error with alternating sign, decaying by r each half period. Three samples give r and V, so the
+    error with alternating sign, changing by r each half period. Three samples give r and V, so the
     DC error drops out even while it decays. Returns V and r.
     """
     values = list(samples)
@@ -229,6 +229,8 @@ def alternating_limit(samples):
     if u1 == u0:
         return u1, 0.0
     ratio = -(u2 - u1) / (u1 - u0)
-    if not 0 <= ratio <= 1.0 + 1e-9:
-        raise ValueError(f"the DC error does not decay as a chopped sequence (r = {ratio:g})")
+    # A DC error of a few ppm may also creep up slowly; the sequence holds for r above 1 too, and
+    # only a change that does not alternate (r below 0) or one that runs away is no such sequence.
+    if not 0 <= ratio <= 2:
+        raise ValueError(f"the DC error does not alternate as a chopped sequence (r = {ratio:g})")
     return (u2 + ratio * u1) / (1 + ratio), ratio

@@ -226,7 +226,7 @@ def test_resistor_length_from_a_netlist():
         measure.resistor_length_um(text + text, "R1P")
 
 
-@pytest.mark.parametrize("ratio", [0.97, 0.5, 1.0])
+@pytest.mark.parametrize("ratio", [0.97, 0.5, 1.0, 1.05])
 def test_alternating_limit_drops_a_decaying_dc_error(ratio):
     level, error = 0.2891, 4e-3
     samples = [level + (-1) ** j * error * ratio ** j for j in range(12)]
@@ -247,5 +247,7 @@ def test_alternating_limit_refuses_garbled():
         measure.alternating_limit([0.3, 0.31])
     with pytest.raises(ValueError):
         measure.alternating_limit([0.30, 0.31, 0.32])
+    with pytest.raises(ValueError):
+        measure.alternating_limit([0.30, 0.31, 0.28])
     with pytest.raises(ValueError):
         measure.alternating_limit([0.3, math.nan, 0.3])

@@ -6,11 +6,11 @@ PORTS = [("io", "VDD"), ("io", "VSS"), ("in", "ph1"), ("in", "ph2"), ("in", "hol
 
 N, NL, P, PL = "nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"
 # R_t in short segments: each has one end contact of about 409 Ohm with no temperature
-# coefficient, so the contacts take 43% of R_t and cut its drift from the body's 514 ppm/K to
-# about 290 ppm/K.
-TIMING_R_SEGMENTS = 43
-TIMING_R_SEGMENT_L = 0.84
-TIMING_C_SIDE = 34.33
+# coefficient, so the contacts take half of R_t and cut its drift from the body's 514 ppm/K to
+# about 250 ppm/K.
+TIMING_R_SEGMENTS = 52
+TIMING_R_SEGMENT_L = 0.5
+TIMING_C_SIDE = 38.4
 
 sheet = Sheet("oneshot", PORTS, **FILTER)
 
@@ -52,7 +52,7 @@ for i in range(TIMING_R_SEGMENTS):
     top = "vth" if i == 0 else "rt%d" % i
     bottom = "VSS" if i == TIMING_R_SEGMENTS - 1 else "rt%d" % (i + 1)
     sheet.resistor("RT%d" % (i + 1), top, bottom, "VSS", TIMING_R_SEGMENT_L,
-                   note="R_t, 43 segments in series, 40.5 kOhm at 27 C" if i == 0 else "")
+                   note="R_t, 52 segments in series, 40.5 kOhm at 27 C" if i == 0 else "")
 sheet.capacitor("CT", "ramp", "VSS", TIMING_C_SIDE, TIMING_C_SIDE, note="C_t, sets t_d = R_t C_t")
 # Ideal capacitors stand in for the wire load until the layout is extracted.
 sheet.wire_load("CWRAMP", "ramp", "VSS", "10f", "estimated wire load, removed once extracted")
