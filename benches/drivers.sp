@@ -8,9 +8,7 @@
 .param t2 = {t1 + tph}
 .csparam t1 = {t1}
 .csparam t2 = {t2}
-* pass as the one-shot drives it: it falls 0.53 ns after each phase edge (the oneshot bench's
-* fall_delay_ns at tt) and rises t_d later. 70 ns is below the shortest t_d that the oneshot bench
-* gives at any locked or crossed corner (73.6 ns, ss with low passives, -40 C).
+* pass only drives the deadband switch here: high in hold, low for 70 ns after each phase edge
 .param pass_fall = 0.53n
 .param pass_low = 70n
 
@@ -23,7 +21,7 @@ Vph2 ph2 0 pwl(0 {vdd} {t0} {vdd} {t0 + edge} 0 {t1} 0 {t1 + edge} {vdd} {t2} {v
 Vbias_pulse bias_pulse 0 pwl(0 0 {t0} 0 {t0 + edge} {vdd} {t0 + 476n} {vdd} {t0 + 476n + edge} 0
 + {t1} 0 {t1 + edge} {vdd} {t1 + 476n} {vdd} {t1 + 476n + edge} 0
 + {t2} 0 {t2 + edge} {vdd} {t2 + 476n} {vdd} {t2 + 476n + edge} 0)
-Vpass pass 0 pwl(0 0 {t0 + pass_low} 0 {t0 + pass_low + edge} {vdd}
+Vpass pass 0 pwl(0 {vdd} {t0} {vdd} {t0 + edge} 0 {t0 + pass_low} 0 {t0 + pass_low + edge} {vdd}
 + {t1 + pass_fall} {vdd} {t1 + pass_fall + edge} 0 {t1 + pass_low} 0 {t1 + pass_low + edge} {vdd}
 + {t2 + pass_fall} {vdd} {t2 + pass_fall + edge} 0 {t2 + pass_low} 0 {t2 + pass_low + edge} {vdd})
 

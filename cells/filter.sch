@@ -159,12 +159,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C3 model=cap_mim_m3_1 W=50 L=5
 C {lab_pin.sym} 0 770 0 1 {name=l61 lab=yp}
 C {lab_pin.sym} 0 830 0 1 {name=l62 lab=yn}
 T {differential C3, real pole near 78 kHz, bridges the deadband notches} 40 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=R2P W=0.69 L=303.04 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 500 800 0 0 {name=R2P W=0.69 L=308.94 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 770 0 1 {name=l63 lab=xp}
 C {lab_pin.sym} 500 830 0 1 {name=l64 lab=OUTN}
 C {lab_pin.sym} 480 800 0 0 {name=l65 lab=VSS}
 T {feedback resistor, trims the channel to 8 (kT/q) ln 8 at 27 C} 540 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=R2N W=0.69 L=303.04 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=R2N W=0.69 L=308.94 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 770 0 1 {name=l66 lab=xn}
 C {lab_pin.sym} 1000 830 0 1 {name=l67 lab=OUTP}
 C {lab_pin.sym} 980 800 0 0 {name=l68 lab=VSS}

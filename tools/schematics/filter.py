@@ -11,7 +11,7 @@ OHMS_PER_UM = 491.36  # res_high_po_0p69, per um of length
 # R1 + R4 is 550 Ohm below the old R1 to keep the DC gain, because the split adds one end contact.
 R1 = 31.7e3
 R4 = 42.75e3
-R2 = 148.9e3
+R2 = 151.8e3
 R3 = 75e3
 C1_SIDE, C1_UNITS = 50, 13
 C2_SIDE, C2_UNITS = 41, 12
