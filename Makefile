@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist schematics rtl layout layout_plot test channel signoff headroom crossings clean
+.PHONY: all netlist schematics rtl layout extracted layout_plot test channel signoff headroom crossings clean
 
-all: netlist rtl layout
+all: netlist rtl layout extracted
 
 netlist: $(NETLISTS)
 
@@ -41,6 +41,14 @@ build/layout/preamp_core.gds: layout/preamp_core.tcl build/cells/preamp_core.spi
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/preamp_core.tcl \
 	  > preamp_core.log 2>&1 < /dev/null || true
 	@test -f $@ || { grep -i error build/layout/preamp_core.log; echo "no $@"; exit 1; }
+
+# Magic writes each finger as its own transistor, which makes the whole channel three times slower to
+# simulate, so the whole-channel rows run on a copy with the fingers merged.
+extracted: build/extracted/preamp_core_merged.spice
+
+build/extracted/preamp_core_merged.spice: build/layout/preamp_core.gds build/cells/preamp_core.spice tools/merge_fingers.py
+	signoff extract signoff/preamp_core.toml preamp_core
+	$(PYTHON) tools/merge_fingers.py build/extracted/preamp_core.spice $@
 
 layout_plot: doc/preamp_core_klayout.png
 

@@ -154,11 +154,14 @@ Drift of t_d after the two-point fit
    from -40 to 125 C at ss is mostly res_high_po's temperature coefficient of 514 ppm/K. The filter's
    T network passes only R1/(R1 + R4) = 0.426 of the blanking to the output, and the one-shot
    bench's post script (``benches/deadband_share.py``) now takes that share from the filter's
-   netlist. Even so the single R_t left 0.071 K at ss and 0.050 K at tt. R_t is now 43 segments of
-   0.84 um in series. Each has one end contact of about 409 Ohm with no temperature coefficient in
-   the kit's model, so the contacts take 43% of R_t and its drift falls to about 300 ppm/K. The
-   oneshot bench then reads 0.044 K at ss, 0.029 K at tt and 0.029 K at ff_hot (schematic). t_d
-   still tracks the preamplifier closely enough: t_d over the closed-loop time constant stays above 11.
+   netlist. Even so the single R_t left 0.071 K at ss and 0.050 K at tt. R_t was then split into 43
+   segments of 0.84 um in series. Each has one end contact of about 409 Ohm with no temperature
+   coefficient in the kit's model, so the contacts took 43% of R_t and its drift fell to about 300
+   ppm/K, which gave 0.044 K at ss, 0.029 K at tt and 0.029 K at ff_hot (oneshot, schematic). When
+   t_d was lengthened for the two half steps (see Second half step in the deadband), R_t became 52
+   segments of 0.5 um, where the contacts take about half of R_t and the drift is about 250 ppm/K.
+   The oneshot bench reads 0.039 K at ss, 0.021 K at tt and 0.042 K at ff_hot (schematic). t_d
+   still tracks the preamplifier, because both go as res_high_po and MIM.
 
 Filter CMFB without room
    A pMOS-input CMFB amplifier with its inputs at 0.81 V had no room at 1.62 V. It is now a low-Vt

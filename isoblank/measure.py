@@ -213,6 +213,9 @@ def resistor_length_um(netlist_text, name):
     return length
 
 
+ALTERNATION_RESOLUTION = 2e-6
+
+
 def alternating_limit(samples):
     """Level V of samples V + (-1)^j E r^j, from their last three.
 
@@ -226,8 +229,10 @@ def alternating_limit(samples):
     if not all(math.isfinite(v) for v in values):
         raise ValueError("a sample is not finite")
     u0, u1, u2 = values[-3:]
-    if u1 == u0:
-        return u1, 0.0
+    # Below about 2 ppm of the 0.26 V output the changes are the solver's own scatter (its voltage
+    # tolerance is 1 uV), with no sign pattern to read, so the level is their midpoint.
+    if abs(u1 - u0) <= ALTERNATION_RESOLUTION and abs(u2 - u1) <= ALTERNATION_RESOLUTION:
+        return (u1 + u2) / 2, 0.0
     ratio = -(u2 - u1) / (u1 - u0)
     # A DC error of a few ppm may also creep up slowly; the sequence holds for r above 1 too, and
     # only a change that does not alternate (r below 0) or one that runs away is no such sequence.

@@ -242,6 +242,17 @@ def test_alternating_limit_of_a_steady_sequence():
     assert measure.alternating_limit([0.3, 0.3, 0.3]) == (0.3, 0.0)
 
 
+def test_alternating_limit_of_solver_scatter():
+    # the 27 C run without pulses at tt in one blocks run: -2608.21, -2607.75, -2606.83 ppm
+    samples = [1 - 1e-6 * d for d in (2608.21, 2607.75, 2606.83)]
+    level, ratio = measure.alternating_limit(samples)
+    assert level == pytest.approx(1 - 2607.29e-6, abs=1e-10)
+    assert ratio == 0.0
+    # the same pattern at ten times the size is no chopped sequence
+    with pytest.raises(ValueError):
+        measure.alternating_limit([1 - 1e-5 * d for d in (2608.21, 2607.75, 2606.83)])
+
+
 def test_alternating_limit_refuses_garbled():
     with pytest.raises(ValueError):
         measure.alternating_limit([0.3, 0.31])

@@ -90,15 +90,25 @@ A system ties F1 and S1 to E1 at the PNP array (and F8 and S8 to E8). The PNP ar
 | CLK | 476.2 ns | from the converter | |
 | ph1 | 9.524 us | 10 CLK | input chopper and demodulator, phase 1 |
 | ph2 | 9.524 us | 10 CLK | the complement of ph1; both change on the same CLK edge |
-| bias_pulse | 4.762 us | 1 CLK | rises with each phase edge; the preamplifier makes a 2 ns pulse of it |
-| pass | 4.762 us | half period less t_d | from the one-shot, low for t_d after each phase edge |
+| bias_pulse | 4.762 us | 1 CLK | rises with each phase edge |
+| pass | 4.762 us | half period less t_d | from the one-shot, low for t_d after each phase edge; high in hold |
 | hold | level | from reset | high from RST_N low until ten half periods (47.6 us) after RST_N rises |
 
-The switch drivers in the preamplifier make a few nanoseconds of break-before-make between ph1 and
-ph2, so only t_d is blanked, about 2.1% of each half period. While hold is high both
-phases are on, the bias resistor is closed and pass is low, so the input capacitors and the virtual
-grounds settle to their DC points. Hold ends on a phase edge, and the first half period then starts
-from the midpoint of the chopped swing.
+At each phase edge the preamplifier's switch drivers open the old phase at once. About 4 ns later
+they short the two input plates (the switch EQ), and the outputs go to the middle of their chopped
+swing. The bias pulse of about 3 ns comes about 33 ns after the edge, and passes only while the
+plates are shorted, so the bias resistor acts on the outputs' DC error alone and never on the
+signal. The short opens about 45 ns after the edge and the new phase closes 4 ns later. The
+deadband switch opens with the edge and closes t_d later (128 ns at tt, 100 to 158 ns over the
+corners), so both half steps settle in it. The blanked fraction is 2.7% at tt, and the filter's T
+network passes 43% of it to the output.
+
+While hold is high both phases are on, the bias resistor is closed and pass is high, so the input
+capacitors and the virtual grounds settle to their DC points, and the filter sees the preamplifier's
+quiet outputs with its two inputs shorted by the demodulator. At the end of hold the drivers keep
+both phases on for about 4 ns more, so that the bias resistor opens before the first half step, and
+that edge gets no plate short and no bias pulse. Hold ends on a phase edge, so the first half period
+starts from the midpoint of the chopped swing.
 
 ## Blocks
 
@@ -107,14 +117,16 @@ from the midpoint of the chopped swing.
 | bias | cells/bias.sch | constant-gm beta multiplier on res_high_po with a start-up that turns off, three 10 uA outputs, the front end's reference current, vcm_pre (VDD/4) and vcm_out (VDD/2) |
 | mirror | cells/mirror.sch | ten pfet_01v8_lvt units of W = L = 20 um, one to F1 and eight to F8, in common centroid |
 | pnp_pair | cells/pnp_pair.sch | 24 pnp_05v5_W3p40L3p40 units per side, interleaved in common centroid in 6 rows of 8 |
-| preamp_core | cells/preamp_core.sch | low-Vt input chopper with its non-overlap drivers, ten 0.5 pF MIM units (Cin 2 pF, Cfb 0.5 pF per side), two-stage Miller OTA with CMFB, 750 kOhm duty-cycled bias resistors with their pulse former, deadband switch pair |
-| oneshot | cells/oneshot.sch | MIM ramp from the bias current against the same current's drop over a matched res_high_po, so t_d = R_t C_t, with a latch that drives pass |
-| filter | cells/filter.sch | demodulator switches and a fully differential multiple-feedback filter with one two-stage OTA and CMFB |
+| preamp_core | cells/preamp_core.sch, layout/preamp_core.tcl | low-Vt input chopper and plate short, ten 0.5 pF MIM units (Cin 2 pF, Cfb 0.5 pF per side) with 18 dummies, two-stage Miller OTA with CMFB, 750 kOhm bias resistors in ten segments with their switches, deadband switch pair |
+| preamp_drivers | cells/preamp_drivers.sch | the core's switch drivers: the phases with their plate short and its RC delays, the bias pulse former, the pass driver |
+| oneshot | cells/oneshot.sch | MIM ramp from the bias current against the same current's drop over R_t, 52 short res_high_po segments, so t_d = R_t C_t, with a latch that drives pass |
+| filter | cells/filter.sch | demodulator switches, a T network at the input and a fully differential multiple-feedback filter with one two-stage OTA and CMFB |
 | timing | rtl/timing.sv | modulo-20 counter, registered ph1, ph2, bias_pulse and hold |
 | isoblank | spice/isoblank.spice | the top level; the timing logic runs as its RTL in ngspice's d_cosim with Icarus, between bridges with 0.5 ns edges (spice/timing_bridge.spice) |
 
 The leaf cells are xschem schematics, written by the scripts in tools/schematics/ from their device
-tables. Every device carries the reason for its size beside it.
+tables. Every device carries the reason for its size beside it. The drivers stay schematic beside
+the drawn core, so their outputs carry a 30 fF estimated wire load each.
 
 ## Layout
 
@@ -134,26 +146,43 @@ upper row of transistors, and the nMOS, the chopper and the switches the lower o
 
 Every row of the specification has a bench in benches/, run by `signoff run signoff/isoblank.toml` at
 the four corners of signoff/isoblank.limits.toml (tt; ss at 1.62 V and -40 or 125 C; ff at 1.98 V and
-125 C). The temperature, mismatch and ripple benches are Python command benches that run the whole
-channel once for each condition, because ngspice's Icarus co-simulation does not survive a second
-transient in one session. signoff/blocks.toml holds the block benches that the design review asks for
-(the PNP pair, the one-shot, the chopper's on-resistance, the filter's step, the preamplifier's time
-constant and gain, the switch drivers' break-before-make and bias pulse, and the error after the fit
-that the filter amplifier's loop gain and the switches' on-resistance each leave from -40 to 125 C).
-It also runs at the four crossings of supply and passives where `make crossings` found a miss.
-`make headroom` prints the operating-point listing at ss, 1.62 V and -40 C. `make crossings` runs
-the shortest bench of each block at five crossings of supply, process and passives that the locked
-corners leave out, from benches/crossings.toml, which CI does not run (18 minutes on one thread).
-The design notes record its results under Crossed corners.
+125 C), on the extracted preamplifier core and the other blocks' schematics. The temperature,
+mismatch, ripple and step benches are Python command benches that run the whole channel once for
+each condition, because ngspice's Icarus co-simulation does not survive a second transient in one
+session.
 
 The whole-channel benches start from VDD = 0, release the reset as soon as the supply is final, and
 drive CLK and RST_N through a source resistance with 1 ns edges. The PNP arrays sit at the far end of
 force lines (50 Ohm, 1 pF) and sense lines (100 Ohm, 1 pF), and each output is loaded with 2 pF. The
-output is read as its average over one chopping period, as a converter synchronous with the chopping
-clock would read it, and its ripple is printed beside it. The step row takes the worst instantaneous
-output instead, over one chopping period from 100 us after the step. ngspice has no periodic noise
+output is read at 250 us as its average over one chopping period, as a converter synchronous with the
+chopping clock would read it, and its ripple is printed beside it. Each reading also prints its last
+three chopping-period averages, and a post script extrapolates what is left of their change as a
+geometric tail; the settled rows hold that to 0.02 K. The temperature bench prints, beside the error
+after the fit, the pair's part (from delta-VBE at the sense lines) and the electronics' part (from
+the output over delta-VBE), each after the same fit. The step bench runs the channel twice, once with
+the 3.6 mV step at 170 us and once with it from power-up, and takes the worst instantaneous
+difference over one chopping period from 100 us after the step. ngspice has no periodic noise
 analysis and its devices are silent in transient, so the noise row will be an estimate from .noise
 with the model's folding.
+
+signoff/blocks.toml holds the block benches, on schematics. Each gain factor of the channel has a
+bench that computes it at -40, 27, 85 and 125 C inside each corner and a row of 0.05 K on the error
+that its drift alone leaves after the two-point fit (benches/factor_fit.py): the preamplifier's
+and the filter amplifier's closed-loop factor 1/(1 + 1/(A beta)) at the output level they carry and
+with their real load, the switches' on-resistance against the filter's input, the bias pulses'
+factor on the chopped gain (benches/preamp_gain.sp, with and without the pulses), and the blanking
+as the T network passes it (the one-shot bench). The same file holds the PNP pair and its F8/F1
+current ratio, the chopper's on-resistance, the filter's step and start-up, the preamplifier's time
+constant and gain, and the switch drivers' timing. It also runs at the four crossings of supply and
+passives where `make crossings` found a miss. signoff/preamp_core.toml checks the drawn core alone.
+`make headroom` prints the operating-point listing at ss, 1.62 V and -40 C. `make crossings` runs the
+shortest bench of each block at five crossings of supply, process and passives that the locked
+corners leave out, from benches/crossings.toml, which CI does not run. The design notes record its
+results under Crossed corners.
+
+Two planted faults check that the benches catch a designer's slip: a front-end mirror with seven
+units on F8 (caught by the pair bench's current-ratio row, which the two-point fit would otherwise
+hide) and a Cin unit wired to the wrong plate in the layout (caught by LVS).
 
 ## Set-up
 
