@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist schematics rtl layout extracted layout_plot test channel signoff headroom crossings clean
+.PHONY: all netlist schematics rtl layout extracted layout_plot results test channel signoff headroom crossings clean
 
 all: netlist rtl layout extracted
 
@@ -54,6 +54,14 @@ layout_plot: doc/preamp_core_klayout.png
 
 doc/preamp_core_klayout.png: layout/plot_preamp_core.py build/layout/preamp_core.gds
 	klayout -zz -r layout/plot_preamp_core.py -rd gds=build/layout/preamp_core.gds -rd png=$@
+
+# The README's results tables, from the last signoff runs in build/signoff
+results:
+	@$(PYTHON) tools/results_table.py signoff/isoblank.toml build/signoff/isoblank signoff/pending "extracted core"
+	@echo
+	@$(PYTHON) tools/results_table.py signoff/blocks.toml build/signoff/blocks signoff/pending schematic
+	@echo
+	@$(PYTHON) tools/results_table.py signoff/preamp_core.toml build/signoff/preamp_core signoff/pending extracted
 
 test: all
 	$(PYTHON) -m pytest -q tests

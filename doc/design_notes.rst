@@ -374,19 +374,16 @@ The time constant is held to 9 ns at tt only, and the extracted core comes withi
 Open rows
 ---------
 
-Temperature error after the fit (attempt 1)
-   The whole channel reads 1.02 K of error at 85 C after the fit at tt, 0.55 K at ss and 2.8 K at
-   ff_hot, against 0.5 K. Its gain falls 0.85% from -40 to 125 C at tt. A run with four copies of the
-   channel at tt split that fall: the preamplifier's amplitude -0.17%, the deadband switch -0.28%
-   (its on-resistance with the demodulator's grows from 564 to 892 Ohm against the filter's
-   74.45 kOhm input), the blanking itself almost nothing (the filter's T network offsets the growth of
-   t_d), and the filter -0.24%, flat to 85 C and then falling. The straight parts leave little after
-   the fit. The filter's bend leaves 0.70 K of the 1.10 K: its op amp's DC gain falls from 2100 to
-   630 at 125 C, because the bias current rises 60% and the first-stage loads (L = 16 um) then need
-   so much gate voltage that the input pair nearly leaves saturation. The filter's step bench did not
-   show it, because it feeds the filter an ideal 10 uA. The next attempt gives the first-stage loads
-   more room (wider, keeping the mirror ratio to the second stage) and widens the deadband switch,
-   which was sized for a 250 kOhm load.
+Temperature error after the fit
+   The first build read 1.02 K of error at 85 C after the fit at tt, 0.55 K at ss and 2.8 K at
+   ff_hot, against 0.5 K. Its gain fell 0.85% from -40 to 125 C at tt. A run with four copies of
+   the channel at tt split that fall: the preamplifier's amplitude -0.17%, the deadband switch -0.28%
+   (its on-resistance with the demodulator's grew from 564 to 892 Ohm against the filter's
+   74.45 kOhm input), the blanking itself almost nothing, and the filter -0.24%, flat to 85 C and
+   then falling, from its op amp's DC gain falling from 2100 to 630 at 125 C. Each factor then got
+   its own bench and row (see Filter gain falling when hot, Switch resistance against the filter's
+   input, Bias pulse inside the gain and Drift of t_d). With those changes and the extracted core the
+   temperature bench reads 0.053 K at tt, 0.016 K at ss_cold and ss_hot and 0.063 K at ff_hot, the worse of 27 and 85 C (``signoff run signoff/isoblank.toml``, with the runs at 125 C for tt and ff_hot, which timed out, run again from the same decks).
 
 Preamplifier closed-loop factor (attempt 1)
    ``preamp_loop_fit`` is missed on the schematic (0.088 K at tt, 0.141 K at ss, 0.069 K at ff_hot)
@@ -413,9 +410,39 @@ Preamplifier closed-loop factor (attempt 1)
    worse, 0.356 K against 0.275 K for the first cut, so the bench's fixed current is not the
    pessimistic case.
 
-Step at ss_hot (attempt 1)
-   100 us after the step the output at ss_hot is still 0.44 K short of its final value on average,
-   and the worst instant reads 0.52 K. The other corners read 0.12 to 0.22 K.
+Step at ss_hot
+   100 us after the step the output at ss_hot was 0.44 K short of its final value on average, and
+   the worst instant read 0.52 K. Against a second run with the step from power-up the step bench
+   now reads 0.003 K at tt, 0.016 K at ss_cold, 0.030 K at ss_hot and 0.008 K at ff_hot on the
+   extracted core (``signoff run signoff/isoblank.toml``).
+
+Readings that wander at ss (attempt 1)
+   On the extracted core the function and temperature benches' readings at -40 and 125 C at ss
+   (1.62 V) still move at 250 us, and they move faster from one chopping period to the next
+   (+1.9 then +12.6 uV at ss_cold, +16.2 then +21.7 uV at ss_hot), so the settled rows find no bound.
+   The same runs with 50 mV of supply ripple (the ripple bench) hold within 1 uV, and the readings at
+   27 and 85 C hold within 1.2 uV. The step bench's static run at ss_hot is 0.062 K from settled at
+   280 us. A largest step of 20 ns moved the ss_hot reading by 57 uV against 5 ns and settled it, so
+   part of the wander may be the solver's, whose relative tolerance of 1e-3 is large against a
+   20 uV change of a 0.57 V node. The next attempt runs the ss corners with a tighter tolerance to
+   tell the solver's part from the circuit's, and then runs longer where the circuit needs it.
+
+Time before the bias pulse at fast corners (attempt 1)
+   ``drivers_pulse_settle`` asks for 25 ns from the plate short closing to the R_b pulse, so that the
+   outputs have reached the middle of their swing. The RC delays of the drivers go with the
+   passives and the transistors, and it reads 29 to 39 ns at most corners but 22.6 ns at ff_hot and
+   20.4 ns at ss_hot_passives_low (``drivers``, schematic). RPW and RLL were lengthened from 88 and
+   115 um to 110 and 144 um, which gave 25.9 ns at the worst crossing and met the drivers' three
+   rows at all eight corners. The new phase then closed 14 ns later, and the deadband settling on
+   the extracted core rose from 2.36 to 3.84 mV at ss_hot and from 1.91 to 3.43 mV at ff_hot, past
+   the 3 mV of the specification. A run of the deadband bench at ss_hot with its waveforms saved
+   showed why. Closing the new phase draws the input plates' charge from the sense lines, and their
+   difference falls by 15 mV and comes back with a time constant of about 23 ns, that of the 10 uA
+   PNP's emitter resistance (3.4 kOhm at 125 C) with the array's and the lines' capacitance. That
+   input pole, not the loop's 9 ns, sets the deadband settling, and it needs every nanosecond of
+   t_d after the new phase closes. The delays are back at 88 and 115 um, and the row stays open.
+   Meeting both needs a plate short whose length spreads less over the corners than an RC delay,
+   or an input pole faster than the loop, as R5 of the design review asks.
 
 Crossed corners
 ---------------
@@ -567,6 +594,19 @@ Output wander with a coarse time step
    chopping period to the next at 85 C, and the temperature bench read 0.68 K of error at 85 C. The
    step size blurred the 2 ns bias pulse and the deadband's trip. With 5 ns the output holds to
    3 uV, so every whole-channel deck uses 5 ns.
+
+   After the plate short and the gated pulse came in, a largest step of 10 and 20 ns ran 1.3 and
+   1.6 times faster than 5 ns and agreed with it within 4 uV at tt and ff_hot (``function`` on the
+   extracted core). At ss_hot the 20 ns run read 57 uV (0.04 K) lower, and flat, where the 5 ns run
+   still had a tail of 21 uV to go, so the decks keep 5 ns.
+
+Extracted core too slow in the whole channel
+   Magic writes each of the core's 230 fingers as its own transistor, and a 250 us run of the whole
+   channel at tt took 1063 s against 646 s with the core's schematic, which put CI past its two hours.
+   ``tools/merge_fingers.py`` merges fingers that share their nets, model and length into one device
+   with nf fingers (36 transistors), and the run takes 665 s. The merged and the unmerged netlist
+   read 430.2886 and 430.2840 mV (``function`` at tt). signoff requires the merged netlist to match
+   the schematic and to keep at least half of Magic's capacitance.
 
 Step reference taken too early
    The step bench first took its reference in the chopping period around 116 us, where the filter's

@@ -1,10 +1,11 @@
 Design review
 =============
 
-Each fault below was found in the plan by a worked case before design work started, and the plan
-was fixed. S1 and S2 came from a second reading of the plan. The last two columns name the bench or
-run that covers each fix and what it gave on the schematics, in one run of both signoff
-configurations at the four corners.
+Each fault below was found in the plan by a worked case, and the plan was fixed. R1 to R11 came
+before design work started, S1 and S2 from a second reading of the plan, and R12 to R16 from a
+reading of the built channel's benches. The last two columns name the bench or run that covers each
+fix and what it gave in one run of both signoff configurations at the four corners, with the
+preamplifier core extracted in the whole channel (see Results in the README).
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ configurations at the four corners.
        current and the reference current's temperature coefficient come from the pair bench. The
        remaining excess is carried in the filter gain.
      - ``pair`` bench at every corner, ``temperature_error``
-     - pair met (0.12 K); temperature_error open
+     - pair met (0.12 K); temperature_error met, 0.063 K worst (ff_hot)
    * - R2
      - The kit ties the PNP's XTI to its IS mismatch, so one device per side spreads the -40 to 125 C
        slope by 2.4% (3 sigma).
@@ -40,7 +41,7 @@ configurations at the four corners.
      - t_d = R_t C_t, a MIM ramp from the bias current tripping at the same current's drop over a
        matched res_high_po.
      - ``oneshot`` bench at four temperatures
-     - bow met (0.89 ns); the fit residual from t_d (0.17 K) misses its 0.05 K share
+     - met, bow 1.46 ns and fit residual 0.043 K at worst (ff_hot, ff_hot_1v62)
    * - R4
      - 50 mV of locked supply ripple moves a VDD-referred trip point by 2.8 to 5.6 ns in every half
        period, which shifts the output by 0.2 to 0.4 K.
@@ -54,7 +55,8 @@ configurations at the four corners.
      - t_d is at least eight closed-loop time constants at every corner, the loop's time constant is
        at most 9 ns at typical, and the input pole is faster than the loop.
      - ``deadband_settling``, ``loop_preamp``
-     - met, 0.66 mV at ss_hot; the input pole (7.5 ns) is still slower than the loop (6.6 ns)
+     - met, 2.36 mV at worst (ss_hot, extracted core); the input pole, about 23 ns at ss_hot, is
+       slower than the loop (7.8 to 9.3 ns extracted) and sets the figure
    * - R6
      - At ss, 1.62 V and -40 C the emitters sit at 0.85 to 0.9 V, where both devices of a plain
        transmission gate are below threshold.
@@ -77,7 +79,7 @@ configurations at the four corners.
      - medium
      - x = (C_p + t_p/R_b)/Cfb is a fixed gain factor, set in the filter gain. Only its drift counts.
      - ``function_typical``, ``temperature_error``
-     - function met; its drift is part of the open temperature_error
+     - function met; the pulses' factor is held by ``preamp_pulse_fit`` (0.006 K worst)
    * - R9
      - The OTAs' inputs sit near 0.45 and 0.6 V, where a standard pMOS pair has no room at ss, 1.62 V
        and -40 C.
@@ -91,7 +93,7 @@ configurations at the four corners.
      - medium
      - Stability is shown in the normal, gap and hold states, and the row takes the worst.
      - ``preamp_stability``, ``preamp_cm_stability``
-     - met, 76.7 deg worst (ff_hot)
+     - met, 71.3 deg worst (ff_hot, extracted core)
    * - R11
      - The PNPs' own 1/f noise is not chopped.
      - medium
@@ -106,7 +108,7 @@ configurations at the four corners.
        falls inside the deadband, so only t_d is blanked. The step row takes the worst instantaneous
        output over one chopping period from 100 us after the step.
      - ``step_settling``
-     - met at tt, ss_cold and ff_hot; 0.52 K at ss_hot, open
+     - met, 0.030 K worst (ss_hot)
    * - S2
      - Hold ends at the first gap after reset, within 5 us, possibly before the bias has started.
        Each bias pulse then corrects only a fraction x of the virtual grounds' error, so they take
@@ -116,3 +118,152 @@ configurations at the four corners.
        edge. Every whole-channel bench releases reset as soon as the supply is final.
      - ``function`` at every corner
      - met, 48.5 us at every corner
+   * - R12
+     - The output is G x delta-VBE and PTAT, so even a straight drift of the gain leaves
+       s (T - T1)(T2 - T) after the fit (6566 s at 27 C for a drift of s per kelvin). The built
+       channel's gain fell 0.86% from -40 to 125 C at tt, which alone left +0.35 K, and a bend above
+       85 C added +0.47 K. A limit of 0.1% on 1/(A beta) could be met with the row still at 0.53 K.
+     - critical
+     - Every gain factor gets a share of 0.05 K after the fit at every corner, printed by its bench
+       from -40, 27, 85 and 125 C: each amplifier's closed-loop factor at the output level it carries
+       and with its real load, the switches' on-resistance against the filter's input, the bias
+       pulses' factor, and the blanking as the T network passes it. The temperature bench prints the
+       pair's part and the electronics' part of the error beside it.
+     - ``preamp_loop_fit``, ``filter_loop_fit``, ``switch_path_fit``, ``preamp_pulse_fit``,
+       ``deadband_fit``, ``temperature_error``
+     - switch_path_fit, preamp_pulse_fit and deadband_fit met at every corner; filter_loop_fit met at
+       the locked corners, 0.149 K at ff_hot_1v62 (open); preamp_loop_fit 0.069 to 0.142 K (open);
+       temperature_error met, 0.063 K worst (ff_hot)
+   * - R13
+     - At ss_hot a 3.6 mV step added 27.88 mV where the gain before it predicted 28.27 mV (1.4% short).
+       A step row judged against the channel's own output after the step would pass it, and a
+       settling check of 0.02 K per 10 us passes a tail of 125 us or more with 0.25 K still to go.
+     - high
+     - The step's reference is a second run with the step applied from power-up, and the row takes
+       the worst instantaneous difference over one chopping period from 100 us after the step. Every
+       reading extrapolates three chopping-period averages as a geometric tail, and a row holds what
+       is left to 0.02 K.
+     - ``step_settling``, ``settled_function``, ``settled_temperature``, ``settled_ripple``,
+       ``settled_step``
+     - step_settling met, 0.030 K worst (ss_hot). The 1.4% came from the reading before the step,
+       which still had 0.87 K to go at ss_hot. The settled rows miss at ss, where readings at -40
+       and 125 C still move at 250 us (open, see the design notes)
+   * - R14
+     - A model that takes the deadband window's mean as a gain factor is 1.2% off, because the T
+       network passes only 0.43 of the blanking. A window drawn at 105 kHz has a 105 kHz line 550
+       times too large, and the switches' on-resistance is missing.
+     - high
+     - The window repeats every half period, every gain factor of the circuit is in the model, and
+       their product is checked against a split of the transistor channel.
+     - ``model_agreement``
+     - not built yet
+   * - R15
+     - Folding the front end's and the filter's noise from odd multiples of 105 kHz hides their
+       flicker noise, about nine times less rms.
+     - high
+     - Only the preamplifier's noise is demodulated and folded. The front end's and the filter's pass
+       at baseband, and tests inject flicker noise at each place.
+     - ``noise``
+     - not built yet
+   * - R16
+     - Three planned faults could not be caught: a counter wrapping at 19 is the shipped divide by 20,
+       a mirror of seven units is removed by the two-point fit, and filter loads at minimum length
+       break the DC point instead of raising the noise.
+     - medium
+     - A counter wrapping at 18, a row on the pair bench's F8/F1 current ratio, and a noise slip
+       that keeps the DC point.
+     - ``mirror_ratio`` and the fault ``mirror_seven_units``
+     - the mirror fault is caught (ratio 7.92 to 8.08 held, and the planted mirror fails it); the
+       logic and noise faults are not built yet
+
+Changes read before they were built
+-----------------------------------
+
+Three changes to the plan's architecture were each read against the specification for faults before
+they were built. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 34 16
+
+   * - Change
+     - Finding
+     - Action
+     - Status
+   * - Switch drivers and pulse former split from the preamplifier core into ``preamp_drivers``
+     - The loop bench loaded the OTA with 250 kOhm and 0.3 pF, while its real load is the filter's
+       74 kOhm T network with the demodulator switches.
+     - ``loop_preamp`` loads the outputs with a copy of the filter's input network and holds them
+       at their chopped level.
+     - done
+   * -
+     - Once the core is drawn, the drivers' outputs lose the wire loads that the schematic carried.
+     - Each of the nine driver outputs into the core carries 30 fF, about 150 um of metal.
+     - done
+   * - Pass high in hold, so that the filter's input never floats
+     - The filter could latch at power-up with its inputs and outputs near VDD, before the bias is
+       up, and nothing measured its recovery.
+     - An nMOS from VDD to each first-stage output, off at 0.6 V (MNCLA, MNCLB), and the row
+       ``filter_startup`` of 40 us from VDD = 0.
+     - met, 26.7 us worst (ss_cold)
+   * -
+     - The loop bench had no fixture for the hold state with pass high.
+     - ``loop_preamp`` runs the normal, gap, hold and equalize states.
+     - done
+   * -
+     - Whole-channel readings taken at 170 us were still settling.
+     - Readings run to 250 us, and the settled rows hold what is left to 0.02 K.
+     - see R13
+   * - Plate short between the phases, with the bias pulse inside it
+     - After the short opens the new phase closes, and the second half step must settle within
+       t_d. With the t_d of the time it did not: 3.8 to 12.6 mV at the end of the deadband.
+     - t_d lengthened to 128 ns at tt (C_t of 38.4 um, R_t of 52 segments of 0.5 um).
+     - see R5
+   * -
+     - The benches that drove the phases directly did not drive the short.
+     - ``headroom_preamp``, ``chopper_ron``, ``preamp_gain`` and ``switch_path`` drive it, and the
+       ``drivers`` bench holds the gap, the time before the pulse and the pulse's end inside the
+       short.
+     - done
+   * -
+     - Starting the one-shot from the new phase's closing would give the second half step the
+       whole of t_d.
+     - Not built, because it adds D_L to the blanked time and to its drift.
+     - open
+
+Crossed corners
+---------------
+
+The locked corners move supply, process and passives together. The block benches were also run at
+the crossings that the specification's ranges allow (``make crossings``, outside CI), and the
+misses became rows of ``signoff/blocks.toml`` at those corners. The design notes give the figures
+of each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 30 16
+
+   * - Row
+     - Miss at the crossings
+     - Action
+     - Status
+   * - ``preamp_open_loop_gain``
+     - 55.6 dB at ff_hot_1v62 and 58.9 dB at ss_hot_passives_low, against 60 dB
+     - longer mirrors, pair and second stage, standard-Vt loads
+     - met, 63.6 dB worst (ff_hot_1v62)
+   * - ``preamp_loop_fit``
+     - 0.355 K at ff_hot_1v62, 0.154 K at ss_hot_passives_low
+     - none that sizing can reach, see the design notes
+     - open
+   * - ``filter_loop_fit``
+     - 0.149 K at ff_hot_1v62, where the filter amplifier's input pair keeps 309 mV
+     - none yet
+     - open
+   * - ``drivers_pulse_settle``
+     - 21.6 ns at ff_hot_1v62 and 20.4 ns at ss_hot_passives_low, against 25 ns
+     - longer RC delays met it but broke the deadband settling, and were taken back
+     - open
+   * - ``preamp_stability``, ``preamp_cm_stability``
+     - none; held at the crossings as rows of their own
+     - none needed
+     - met, 68.2 and 65.8 deg worst (ss_hot_passives_low)

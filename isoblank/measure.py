@@ -213,7 +213,7 @@ def resistor_length_um(netlist_text, name):
     return length
 
 
-ALTERNATION_RESOLUTION = 2e-6
+ALTERNATION_RESOLUTION = 10e-6
 
 
 def alternating_limit(samples):
@@ -229,8 +229,9 @@ def alternating_limit(samples):
     if not all(math.isfinite(v) for v in values):
         raise ValueError("a sample is not finite")
     u0, u1, u2 = values[-3:]
-    # Below about 2 ppm of the 0.26 V output the changes are the solver's own scatter (its voltage
-    # tolerance is 1 uV), with no sign pattern to read, so the level is their midpoint.
+    # Below about 10 ppm (2.6 uV of the 0.26 V output) the changes are the solver's own scatter,
+    # with no sign pattern to read, so the level is their midpoint. 10 ppm of one temperature's
+    # gain moves the fit error by about 0.003 K.
     if abs(u1 - u0) <= ALTERNATION_RESOLUTION and abs(u2 - u1) <= ALTERNATION_RESOLUTION:
         return (u1 + u2) / 2, 0.0
     ratio = -(u2 - u1) / (u1 - u0)

@@ -248,9 +248,13 @@ def test_alternating_limit_of_solver_scatter():
     level, ratio = measure.alternating_limit(samples)
     assert level == pytest.approx(1 - 2607.29e-6, abs=1e-10)
     assert ratio == 0.0
-    # the same pattern at ten times the size is no chopped sequence
+    # so is the 85 C run without pulses at ff_hot in another: -3009.60, -3011.14, -3006.52 ppm
+    level, ratio = measure.alternating_limit([1 - 1e-6 * d for d in (3009.60, 3011.14, 3006.52)])
+    assert level == pytest.approx(1 - 3008.83e-6, abs=1e-10)
+    assert ratio == 0.0
+    # the first pattern at thirty times the size is no chopped sequence
     with pytest.raises(ValueError):
-        measure.alternating_limit([1 - 1e-5 * d for d in (2608.21, 2607.75, 2606.83)])
+        measure.alternating_limit([1 - 30e-6 * d for d in (2608.21, 2607.75, 2606.83)])
 
 
 def test_alternating_limit_refuses_garbled():

@@ -43,8 +43,8 @@ for k in ("1", "2"):
     resistor("RDL" + k, "d%sa" % k, "d%sb" % k, "VSS", 38, "0.35", "43 kOhm")
     capacitor("CDL" + k, "d%sb" % k, "VSS", 8, 8, note="0.13 pF")
     inv("DL%sB" % k, "d%sb" % k, "p%sd" % k)
-    inv("LL%sA" % k, "p" + k, "l%sa" % k, note="D_L: about 55 ns, the same R and C kinds")
-    resistor("RLL" + k, "l%sa" % k, "l%sb" % k, "VSS", 144, "0.35", "160 kOhm with 0.5 pF")
+    inv("LL%sA" % k, "p" + k, "l%sa" % k, note="D_L: about 45 ns, the same R and C kinds")
+    resistor("RLL" + k, "l%sa" % k, "l%sb" % k, "VSS", 115, "0.35", "128 kOhm with 0.5 pF")
     capacitor("CLL" + k, "l%sb" % k, "VSS", 15.65, 15.65, note="0.5 pF")
     inv("LL%sB" % k, "l%sb" % k, "a" + k, note="squares the RC edge")
     inv("LL%sC" % k, "a" + k, "a%s_n" % k)
@@ -65,10 +65,10 @@ inv("SHC", "eq", "eq_n", 1, 2, 1, note="drives the short's pMOS gate")
 # pulse former and hold level for R_b
 inv("BPA", "bias_pulse", "bp_n", note="input buffer")
 inv("BPB", "bp_n", "bp_early")
-# The pulse waits about 42 ns, so that the output has 25 ns to settle at the middle of its swing
-# even with fast transistors and low passives.
-inv("BPW1", "bp_early", "w1", note="delay: 0.69 R C, about 42 ns")
-resistor("RPW", "w1", "w2", "VSS", 110, "0.35", "122 kOhm with 0.5 pF")
+# The pulse waits about 33 ns, until the output has settled at the middle of its swing. A later
+# pulse and short would close the new phase later, and the input pole then misses the deadband.
+inv("BPW1", "bp_early", "w1", note="delay: 0.69 R C, about 33 ns")
+resistor("RPW", "w1", "w2", "VSS", 88, "0.35", "98 kOhm with 0.5 pF")
 capacitor("CPW", "w2", "VSS", 15.65, 15.65, note="0.5 pF")
 inv("BPW2", "w2", "bp", note="squares the RC edge")
 inv("BPD1", "bp", "q1", note="pulse delay about 2 ns")

@@ -1,0 +1,85 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "results"
+
+spec = importlib.util.spec_from_file_location("results_table", ROOT / "tools" / "results_table.py")
+results_table = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(results_table)
+
+
+def rows_of(text):
+    return {line.split(" | ")[0].lstrip("| "): line.split(" | ") for line in text.splitlines()[2:]}
+
+
+def make_table(values="values.csv"):
+    config = results_table.read_config("tests/cases/results/channel.toml", ROOT)
+    found = results_table.read_values(CASES / values)
+    held = results_table.read_pending(CASES / "pending", "channel")
+    return results_table.table(config, found, held, "schematic")
+
+
+def test_rows_come_in_order_with_the_included_limits_first():
+    names = list(rows_of(make_table()))
+    assert names == ["error", "margin", "ratio", "model"]
+
+
+def test_corner_columns_and_missed_cells():
+    error = rows_of(make_table())["error"]
+    assert error[1] == "at most 0.5 K"
+    assert error[2:6] == ["0.31", "0.52 *", "0.12", "0.45"]
+    assert error[-1].startswith("missed, pending")
+
+
+def test_other_corners_give_their_worst_whichever_comes_first(tmp_path):
+    error = rows_of(make_table())["error"]
+    assert error[6] == "0.74 * (ss_cold_1v98)"
+    swapped = (CASES / "values.csv").read_text().replace("ff_hot_1v62,0.61", "ff_hot_1v62,0.94")
+    path = tmp_path / "values.csv"
+    path.write_text(swapped)
+    found = results_table.read_values(path)
+    config = results_table.read_config("tests/cases/results/channel.toml", ROOT)
+    text = results_table.table(config, found, {"error", "model"}, "schematic")
+    assert rows_of(text)["error"][6] == "0.94 * (ff_hot_1v62)"
+
+
+def test_a_lower_limit_and_a_band():
+    rows = rows_of(make_table())
+    assert rows["margin"][1] == "at least 60 deg"
+    assert rows["margin"][-1] == "met |"
+    assert rows["ratio"][1] == "7.92 to 8.08"
+    assert rows["ratio"][2:6] == ["8.01", "7.95", "8.07", "7.93"]
+
+
+def test_worst_of_a_band_is_the_furthest_from_its_middle():
+    band = {"min": 7.92, "max": 8.08}
+    assert results_table.worst(band, [8.01, 7.93, 8.06]) == 7.93
+    assert results_table.worst(band, [8.06, 7.95]) == 8.06
+    assert results_table.worst({"min": 60}, [72.5, 61.2]) == 61.2
+    assert results_table.worst({"max": 0.5}, [0.1, 0.3]) == 0.3
+
+
+def test_a_pending_row_with_no_value_is_not_built():
+    model = rows_of(make_table())["model"]
+    assert model[-1] == "pending, not built |"
+
+
+def test_pending_rows_of_other_configurations_are_ignored():
+    held = results_table.read_pending(CASES / "pending", "channel")
+    assert held == {"error", "model"}
+
+
+def test_a_row_with_no_value_that_is_not_pending_fails():
+    config = results_table.read_config("tests/cases/results/channel.toml", ROOT)
+    found = results_table.read_values(CASES / "values.csv")
+    with pytest.raises(ValueError):
+        results_table.table(config, found, {"error"}, "schematic")
+
+
+@pytest.mark.parametrize("name", ["garbled.csv", "unreadable.csv", "absent.csv"])
+def test_garbled_or_missing_values_fail(name):
+    with pytest.raises(ValueError):
+        results_table.read_values(CASES / name)

@@ -27,47 +27,28 @@ enters after the input chopper demodulates to odd multiples of 105 kHz, where th
 
 ## Results
 
-Every figure below comes from the schematics, with the estimated wire loads that the drawn core has
-since replaced, from one run of `.ci/run` on
-a clean clone, which runs `signoff run signoff/isoblank.toml` and `signoff run signoff/blocks.toml`
-at the four corners: tt
-(1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C) and ff_hot (ff, 1.98 V, 125 C). The
-temperature bench sweeps -40, 27, 85 and 125 C inside each corner.
+The tables below are written by `make results` (tools/results_table.py) from the reports of one
+`signoff run` of each configuration, @RUN@. The whole-channel rows of signoff/isoblank.toml run on
+the extracted preamplifier core, with its fingers merged, and the other blocks' schematics. The
+rows of signoff/blocks.toml run on the schematics, and signoff/preamp_core.toml on the extracted
+core alone. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high
+passives) and ff_hot (ff, 1.98 V, 125 C, low passives), and blocks.toml adds four crossings of
+supply and passives, whose worst value is in the column of other corners. A star marks a value that
+misses its limit.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| output against 8 (kT/q) ln 8, untrimmed | within 3% (tt), 6% (corners) | +0.11% | -0.96% (ff_hot) | met |
-| error after the two-point fit, 27 and 85 C | 0.5 K | 1.02 K | 2.80 K (ff_hot) | missed, pending |
-| slope spread, 3 sigma, 30 seeds | 1.0% | 0.55% | | met |
-| deadband settling | 3 mV | 0.05 mV | 0.66 mV (ss_hot) | met, stretch of 1 mV met |
-| error 100 us after a 20 K step, worst instant | 0.25 K | 0.12 K | 0.52 K (ss_hot) | missed at ss_hot, pending |
-| shift under 50 mV of 2.1 MHz supply ripple | 0.1 K | 0.018 K | | met |
-| supply power at 1.8 V, 27 C | 4.0 mW | 1.45 mW | | met |
-| preamplifier phase margin (normal, gap, hold) | 60 deg | 80.8 deg | 76.7 deg (ff_hot) | met |
-| preamplifier common-mode phase margin | 45 deg | 65.7 deg | 61.6 deg (ff_hot) | met |
-| filter phase margin | 55 deg | 70.1 deg | 63.9 deg (ff_hot) | met |
-| filter common-mode phase margin | 45 deg | 92.9 deg | 74.2 deg (ss_cold) | met |
-| bias start-up, 1 us and 1 ms ramps | 20 us | 1.45 us | 2.53 us (ss_hot) | met |
-| hold after reset | at least 40 us | 48.5 us | 48.5 us | met |
-| noise, model agreement, logic bench, reset test, flow | | | | not built yet, pending |
+@ISOBLANK@
 
-The block benches of signoff/blocks.toml give these figures:
+The temperature bench prints, beside the error after the fit, the part that the PNP pair leaves
+(from delta-VBE at the sense lines) and the part that the electronics leave (from the output over
+delta-VBE), each after the same fit:
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| PNP pair alone, error after the two-point fit | 0.25 K | 0.118 K | 0.122 K (ff_hot) | met |
-| bow of t_d against a straight line | 3 ns | 0.46 ns | 0.89 ns (ss_cold) | met |
-| t_d after ph1 against after ph2 | 1 ns | 0.18 ns | 0.18 ns (tt) | met |
-| change of t_d with the supply | 20 ns/V | 0.23 ns/V | 1.38 ns/V (ss_cold) | met |
-| error after the fit from the drift of t_d alone | 0.05 K | 0.12 K | 0.17 K (ss_cold) | missed, pending |
-| chopper on-resistance, 0.8 to 0.95 V at ss_cold | 1 kOhm | | 833 Ohm | met |
-| filter step, settling to 1.25% | 70 us | 43.1 us | | met |
-| preamplifier closed-loop time constant | 9 ns | 6.59 ns | | met |
-| preamplifier open-loop gain with the filter's load | 60 dB | 63.2 dB | 60.6 dB (ff_hot) | met |
+@TEMPERATURE@
 
-`make headroom` lists the operating point at ss, 1.62 V and -40 C. The smallest saturation margins
-are 194 mV in the bias and mirror (with the emitters at 0.9 V), 170 mV in the preamplifier and
-156 mV in the filter, and the preamplifier's input has 227 mV of common-mode room.
+@BLOCKS@
+
+@CORE@
+
+`make headroom` lists the operating point at ss, 1.62 V and -40 C.
 
 ## Ports
 
