@@ -465,10 +465,14 @@ ss_hot_passives_low     ss       1.62 V  125 C   low
 ff_hot_passives_high    ff       1.98 V  125 C   high
 ======================  =======  ======  ======  ========
 
-The figures below come from the second schematic run of ``make crossings``, after the loop bench's
-fix described below. The run took 18 minutes on one thread. Benches that sweep their own
-temperatures (pair, drivers, oneshot, switch_path and the factors of loop_filter) read the same at
-ss_cold_passives_low and ss_hot_passives_low. A star marks a missed row.
+The figures below come from schematic runs on the final design. The startup, pair, chopper_ron,
+loop_preamp, drivers and oneshot rows are from a run of ``make crossings``, which was stopped
+before its last benches. The oneshot column of ff_hot_passives_high, and the loop_filter and
+switch_path rows, come from ``signoff run signoff/blocks.toml``, which holds the four crossings
+where a row missed, so ss_cold_passives_low has none there. filter_step was not run at the
+crossings on this design. Benches that sweep their own temperatures (pair, drivers, oneshot,
+switch_path and the factors of loop_filter) read the same at ss_cold_passives_low and
+ss_hot_passives_low. A star marks a missed row.
 
 ===========  ============================  ===========  ===========  ===========  ===========  ===========
 bench        figure (limit)                ss_cold      ff_hot       ss_cold      ss_hot       ff_hot
@@ -479,23 +483,22 @@ startup      settling (20 us)              1.24 us      1.59 us      1.89 us    
 pair         residual after fit (0.25 K)   0.116 K      0.124 K      0.122 K      0.122 K      0.111 K
 pair         F8/F1 at 27 C (7.92 to 8.08)  7.997        7.996        7.996        7.996        7.997
 chopper_ron  largest R_on (1 kOhm)         115 Ohm      245 Ohm      833 Ohm      415 Ohm      97 Ohm
-loop_preamp  phase margin (60 deg)         85.6 deg     76.8 deg     79.0 deg     75.9 deg     82.0 deg
-loop_preamp  common mode (45 deg)          70.2 deg     64.3 deg     63.2 deg     62.3 deg     70.3 deg
-loop_preamp  open-loop gain (60 dB)        63.7 dB      55.6 dB *    62.1 dB      58.9 dB *    60.4 dB
-loop_preamp  time constant (no row)        6.03 ns      7.60 ns      5.23 ns      7.19 ns      8.56 ns
-drivers      break-before-make (1 ns)      5.10 ns      2.98 ns      2.96 ns      2.96 ns      5.38 ns
-drivers      pulse end to pass (10 ns)     67.5 ns      68.4 ns      67.9 ns      67.9 ns      67.6 ns
-oneshot      t_d at -40 and 125 C          120, 133 ns  76, 81 ns    74, 81 ns    74, 81 ns    125, 138 ns
-oneshot      bow of t_d (3 ns)             0.76 ns      0.74 ns      0.26 ns      0.26 ns      0.48 ns
-oneshot      after ph1 against ph2 (1 ns)  0.13 ns      0.15 ns      0.06 ns      0.06 ns      0.12 ns
-oneshot      change with VDD (20 ns/V)     0.17 ns/V    0.85 ns/V    1.82 ns/V    0.54 ns/V    0.63 ns/V
-oneshot      fit error of t_d (0.05 K)     0.069 K *    0.011 K      0.033 K      0.033 K      0.061 K *
-loop_filter  phase margin (55 deg)         74.7 deg     62.2 deg     63.7 deg     59.6 deg     73.3 deg
-loop_filter  common mode (45 deg)          116.8 deg    96.0 deg     100.9 deg    93.7 deg     114.3 deg
-loop_filter  first stage common mode (45)  83.3 deg     81.2 deg     79.1 deg     80.6 deg     84.1 deg
-loop_filter  fit error of factor (0.05 K)  0.002 K      0.140 K *    0.040 K      0.040 K      0.008 K
-filter_step  settling to 1.25% (100 us)    52.1 us      34.8 us      30.7 us      33.7 us      59.1 us
-switch_path  fit error of factor (0.05 K)  0.013 K      0.022 K      0.035 K      0.035 K      0.006 K
+loop_preamp  phase margin (60 deg)         76.9 deg     69.2 deg     70.7 deg     68.2 deg     74.3 deg
+loop_preamp  common mode (45 deg)          73.6 deg     68.6 deg     66.3 deg     65.8 deg     73.5 deg
+loop_preamp  open-loop gain (60 dB)        70.2 dB      63.6 dB      68.8 dB      65.6 dB      67.1 dB
+loop_preamp  time constant (no row)        5.80 ns      7.56 ns      5.09 ns      7.25 ns      8.62 ns
+drivers      break-before-make (1 ns)      5.20 ns      3.04 ns      3.06 ns      3.06 ns      5.46 ns
+drivers      short to pulse (25 ns)        35.5 ns      21.6 ns *    20.4 ns *    20.4 ns *    38.7 ns
+drivers      pulse end to short end (3 ns) 9.38 ns      5.56 ns      4.81 ns      4.81 ns      10.4 ns
+oneshot      t_d at -40 and 125 C          155, 164 ns  99, 100 ns   96, 101 ns   96, 101 ns   160, 168 ns
+oneshot      bow of t_d (3 ns)             0.21 ns      1.43 ns      0.08 ns      0.08 ns      0.19 ns
+oneshot      after ph1 against ph2 (1 ns)  0.12 ns      0.12 ns      0.10 ns      0.10 ns      0.14 ns
+oneshot      fit error of t_d (0.05 K)     0.039 K      0.043 K      0.018 K      0.018 K      0.030 K
+loop_filter  phase margin (55 deg)         74.7 deg     62.3 deg                  59.6 deg     73.2 deg
+loop_filter  common mode (45 deg)          116.8 deg    96.1 deg                  93.7 deg     114.3 deg
+loop_filter  first stage common mode (45)  83.3 deg     81.2 deg                  80.6 deg     84.1 deg
+loop_filter  fit error of factor (0.05 K)  0.002 K      0.149 K *                 0.043 K      0.008 K
+switch_path  fit error of factor (0.05 K)  0.013 K      0.022 K                   0.036 K      0.006 K
 ===========  ============================  ===========  ===========  ===========  ===========  ===========
 
 ``signoff/blocks.toml`` now runs at the four crossings where a row missed (all but
@@ -513,24 +516,15 @@ Loop bench without an operating point at ff and -40 C
    before and after).
 
 Preamplifier gain at 1.62 V when hot
-   The open-loop gain misses at ff_hot_1v62 and ss_hot_passives_low. On the present bench, whose
-   load is the filter's input network, it misses at the locked ss_hot (59.5 dB) and ff_hot
-   (59.9 dB) too. vcm_pre is VDD/4, so at 1.62 V the input pair's gates sit at 0.405 V while its drains
-   sit at the second stage's VGS (0.548 V at ff and 125 C). The pair keeps 0.34 V across it against
-   a VDSAT of 0.17 V, its output conductance (11.9 uS) is three times the load's, and the first
-   stage gives only 25.6 dB. The second stage gives 30 dB into the filter's 60 kOhm at low passives.
-
-   A sizing within the present topology meets the row: input pair L = 1.5 um, second stage
-   W = 96 um in 24 fingers, and Miller capacitors of 12.8 um by 12.8 um (0.33 pF). Schematic runs of
-   ``loop_preamp`` on a copy of the netlist give 60.5 dB at ff_hot_1v62 and at least 62.7 dB
-   elsewhere, a phase margin of at least 71.4 deg (75.7 deg now), a common-mode margin of at least
-   57.6 deg (61.3 deg now) and 7.03 ns at tt (6.69 ns now). It is not made here. The core is drawn,
-   so its sizes are also in ``layout/preamp_core.tcl`` and a new layout needs DRC, LVS and
-   extraction again. Its slower loop also needs the whole-channel deadband bench, which was not run.
+   The open-loop gain first missed at ff_hot_1v62 (55.6 dB) and ss_hot_passives_low (58.9 dB), and on
+   the bench with the filter's input network as load at the locked ss_hot and ff_hot too. vcm_pre
+   is VDD/4, so at 1.62 V the input pair kept only 0.34 V across it. The resizing described under
+   Closed-loop factor drifting over temperature raised it to 63.6 dB at ff_hot_1v62, and the row is
+   met at every crossing.
 
 Filter loop gain at 1.62 V when hot
    At ff_hot_1v62 the filter amplifier's loop gain falls from 1361 at -40 C to 683 at 125 C, and
-   its factor leaves 0.140 K after the fit. The amplifier's input common mode follows the supply
+   its factor leaves 0.149 K after the fit (0.140 K before R2 was last trimmed). The amplifier's input common mode follows the supply
    (about 0.55 V at 1.62 V), while its loads' VGS does not (0.55 V at 125 C). With the low-Vt pair's
    VSG of only 0.32 V at ff and 125 C, the pair keeps 309 mV against a VDSAT of 0.16 V. The high
    output (1.11 V) also leaves its sources M7F and M7C 0.51 V against VDSATs of 0.30 and 0.36 V.
@@ -540,34 +534,17 @@ Filter loop gain at 1.62 V when hot
    1.62 V than its present bias points give, so the filter is unchanged and the row is pending.
 
 Deadband drift at high passives
-   The fit error of t_d misses at ss_cold_1v98 (0.069 K) and ff_hot_passives_high (0.061 K), as
-   it does at the locked ss_cold and ss_hot (0.071 K). With high passives t_d = R_t C_t is 120 to
-   138 ns, and its drift grows with it. A shorter t_d lowers the error in proportion, but 0.05 K at
-   ss_cold needs about 29% less, which leaves 57 ns at ff_hot_1v62 and 125 C, where eight
-   closed-loop time constants of the preamplifier take 61 ns. No sizing of the one-shot meets both,
-   so the row stays pending.
+   The fit error of t_d first missed at ss_cold_1v98 (0.069 K) and ff_hot_passives_high (0.061 K),
+   as it did at the locked ss_cold and ss_hot (0.071 K). R_t in short segments, whose contacts carry
+   no temperature coefficient (see Drift of t_d after the two-point fit), brought it to 0.043 K at
+   worst over the eight corners.
 
 The switch drivers' own bench, ``benches/drivers.sp``, feeds preamp_drivers from sources with the
 timing bridges' 0.5 ns edges and loads it with the core itself, whose switch gates are the real
-load. pass comes from a source as the one-shot drives it. It falls 0.53 ns after each phase edge
-and rises 70 ns later, under the shortest t_d of any corner. The gap is taken at half the supply,
-which is on the safe side for switches that carry 0.8 to 0.95 V. At the locked corners
-(``signoff sim signoff/blocks.toml drivers``, schematic) the bench reads:
-
-=======  ==================  ===========  ======================  =========================
-corner   break-before-make   t_p          pulse end to pass rise  pulse start to switch open
-=======  ==================  ===========  ======================  =========================
-tt       4.00 ns             1.81 ns      68.0 ns                 -0.67 ns
-ss_cold  5.02 ns             2.41 ns      66.9 ns                 -0.68 ns
-ss_hot   5.02 ns             2.41 ns      66.9 ns                 -0.68 ns
-ff_hot   3.11 ns             1.34 ns      68.5 ns                 -0.65 ns
-=======  ==================  ===========  ======================  =========================
-
-The gap is the smaller of both directions and t_p the shortest over -40 to 125 C. The R_b pulse
-starts about 0.65 ns before the deadband switch has opened at every corner, because pass falls
-after the one-shot's own delay and two inverters, while bias_pulse passes through only four gates.
-In that time C_p (about 20 fF) can take at most about 2 fC from the output, against 15 pC of signal
-charge in a half period, and it does so identically in every half period. No row holds it.
+load. At each edge it reads the gap between a phase opening and the plate short closing, and
+between the short opening and the new phase closing, the time from the short closing to the R_b
+pulse, and the time from the pulse's end to the short opening, each the worst from -40 to 125 C.
+The figures at the crossings are in the table above, and at the locked corners in the README.
 
 Benches
 -------
@@ -633,6 +610,22 @@ Loop bench with twelve fixtures
    both gmin and source stepping, and the transient operating point ran for more than ten minutes.
    A shunt of 1 TOhm from every node (``.option rshunt``) finds it in two seconds. Its pole with the
    0.5 pF of Cfb is below 1 Hz, far under the 100 Hz where the bench reads the loop gain.
+
+Bench time-outs in CI
+   The previous CI run did not end within its 7200 s. signoff had killed the temperature bench's
+   runs at tt and ff_hot after 60 minutes, because sixteen ngspice runs shared eight cores and a
+   250 us run then took 25 to 45 minutes. The whole-channel runs now have 60 minutes each and their
+   command benches 120. CI then ran the configurations side by side, and in that run the preamplifier
+   gain bench (30 minutes) and the filter start-up bench (10 minutes) timed out in turn. They now
+   have 120 and 60 minutes.
+
+Chopped sequence lost in the solver's scatter
+   The preamplifier gain bench's post script failed at tt in one blocks run and at ff_hot in
+   another, because in a run without pulses the last three samples changed by 0.5 to 5 ppm with no
+   alternating sign, and the three-sample estimate refused them. Changes that small are the solver's
+   own scatter on a 0.26 V output. When both are within 10 ppm the estimate now takes the midpoint
+   of the last two samples, which moves a temperature's gain by at most 5 ppm and the fit error by
+   about 0.002 K. Larger changes that do not alternate still fail.
 
 A headroom listing that could not fail
    ``signoff sim`` exits 0 even when a deck prints no figure, so ``make headroom`` passed whatever the

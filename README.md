@@ -10,7 +10,7 @@ two PNP arrays over force lines, and the emitters are read over separate sense l
 turns delta-VBE into a 105 kHz square wave (the converter clock divided by 20), a preamplifier with
 2 pF input and 0.5 pF feedback capacitors amplifies it by 4 with no resistor in the signal path, and
 an active-RC filter demodulates it back to DC. A deadband switch disconnects the filter for about
-100 ns after every chopping edge, so the preamplifier's glitch and settling never reach the output.
+130 ns after every chopping edge, so the preamplifier's glitch and settling never reach the output.
 Because each half chopping period holds exactly ten converter periods, converter interference that
 enters after the input chopper demodulates to odd multiples of 105 kHz, where the filter removes it.
 
@@ -27,26 +27,72 @@ enters after the input chopper demodulates to odd multiples of 105 kHz, where th
 
 ## Results
 
-The tables below are written by `make results` (tools/results_table.py) from the reports of one
-`signoff run` of each configuration, @RUN@. The whole-channel rows of signoff/isoblank.toml run on
-the extracted preamplifier core, with its fingers merged, and the other blocks' schematics. The
-rows of signoff/blocks.toml run on the schematics, and signoff/preamp_core.toml on the extracted
-core alone. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high
-passives) and ff_hot (ff, 1.98 V, 125 C, low passives), and blocks.toml adds four crossings of
-supply and passives, whose worst value is in the column of other corners. A star marks a value that
-misses its limit.
+`make results` (tools/results_table.py) writes the tables of every row at every corner from the
+reports of the last signoff runs. The clean-clone run of `.ci/run` for this design had not ended when
+this page was last written. The figures below come from a local `signoff run signoff/isoblank.toml`
+on the extracted preamplifier core, with its fingers merged, and the other blocks' schematics. Its
+temperature runs at 125 C for tt and ff_hot timed out under load and were run again from the same
+decks. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high
+passives) and ff_hot (ff, 1.98 V, 125 C, low passives).
 
-@ISOBLANK@
+| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
+|---|---|---|---|---|---|---|
+| output against 8 (kT/q) ln 8, untrimmed | 3% (tt), 6% | +0.003% | -0.382% | -0.311% | +0.341% | met |
+| error after the two-point fit, 27 and 85 C | 0.5 K | 0.053 K | 0.016 K | 0.016 K | 0.063 K | met |
+| slope spread, 3 sigma, 30 seeds | 1.0% | 0.60% | | | | met |
+| deadband settling | 3 mV | 0.31 mV | 0.22 mV | 2.36 mV | 1.91 mV | met; 1 mV stretch missed |
+| error 100 us after a 20 K step, worst instant | 0.25 K | 0.003 K | 0.016 K | 0.030 K | 0.008 K | met |
+| shift under 50 mV of 2.1 MHz supply ripple | 0.1 K | 0.045 K | | | | met |
+| supply power | 4.0 mW | 1.53 mW | | | | met |
+| preamplifier phase margin | 60 deg | 74.3 deg | 77.7 deg | 74.7 deg | 71.3 deg | met |
+| preamplifier common-mode phase margin | 45 deg | 62.5 deg | 66.9 deg | 66.0 deg | 59.1 deg | met |
+| filter phase margin | 55 deg | 68.8 deg | 74.1 deg | 71.6 deg | 61.2 deg | met |
+| filter common-mode phase margin | 45 deg | 105.7 deg | 121.8 deg | 116.4 deg | 92.0 deg | met |
+| bias start-up | 20 us | 1.45 us | 2.17 us | 2.53 us | 1.06 us | met |
+| hold after reset | at least 40 us | 48.5 us | 48.5 us | 48.5 us | 48.5 us | met |
+| settling left in the function reading | 0.02 K | 0.0002 K | no bound | no bound | 0.0004 K | missed, pending |
+| settling left in the step's static run | 0.02 K | 0.0004 K | 0.0001 K | 0.062 K | 0.0001 K | missed, pending |
 
-The temperature bench prints, beside the error after the fit, the part that the PNP pair leaves
-(from delta-VBE at the sense lines) and the part that the electronics leave (from the output over
+The temperature bench prints the part of the error after the fit that the PNP pair leaves (from
+delta-VBE at the sense lines) and the part that the electronics leave (from the output over
 delta-VBE), each after the same fit:
 
-@TEMPERATURE@
+| corner | error at 27 C | error at 85 C | pair at 27 C | pair at 85 C | electronics, worst |
+|---|---|---|---|---|---|
+| tt | +0.006 K | +0.053 K | -0.089 K | -0.054 K | 0.107 K |
+| ss_cold, ss_hot | -0.014 K | +0.016 K | -0.079 K | -0.045 K | 0.066 K |
+| ff_hot | +0.015 K | +0.063 K | -0.103 K | -0.068 K | 0.132 K |
 
-@BLOCKS@
+The block rows come from `signoff run signoff/blocks.toml` in the clean-clone run of `.ci/run` on
+commit d9fa906, on the schematics, written by tools/results_table.py. That run's preamplifier gain
+and filter start-up benches timed out beside the whole channel (their limits are now longer). From
+local runs of the same design, `preamp_pulse_fit` reads 0.0039 K at tt and ss_cold and 0.0056 K at
+ff_hot, and `filter_startup` reads 14.1 to 26.7 us over the eight corners. A star marks a value that
+misses its limit, and the column of other corners gives the worst of the four crossings.
 
-@CORE@
+| row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| pair_residual | at most 0.25 K | 0.1177 | 0.12 | 0.12 | 0.1223 | 0.1244 (ff_hot_1v62) | schematic | met |
+| deadband_bow | at most 3 ns | 0.227 | 0.2541 | 0.2541 | 1.459 | 1.433 (ff_hot_1v62) | schematic | met |
+| deadband_supply | at most 20 ns/V | 1.424 | 1.422 | 0.1625 | 0.3045 | 2.192 (ff_hot_passives_high) | schematic | met |
+| deadband_symmetry | at most 1 ns | 0.1276 | 0.136 | 0.0701 | 0.128 | 0.1355 (ff_hot_passives_high) | schematic | met |
+| deadband_fit | at most 0.05 K | 0.0214 | 0.0385 | 0.0385 | 0.042 | 0.0426 (ff_hot_1v62) | schematic | met |
+| chopper_on_resistance | at most 1000 Ohm |  | 833.1 |  |  |  | schematic | met |
+| filter_settling | at most 70 us | 43.6 |  |  |  |  | schematic | met |
+| filter_loop_fit | at most 0.05 K | 0.0161 | 0.0172 | 0.0172 | 0.0218 | 0.1494 * (ff_hot_1v62) | schematic | missed, pending |
+| filter_first_stage_cm_stability | at least 45 deg | 82.24 | 82.43 | 83.52 | 81.54 | 80.64 (ss_hot_passives_low) | schematic | met |
+| switch_path_fit | at most 0.05 K | 0.0128 | 0.0265 | 0.0265 | 0.0082 | 0.0355 (ss_hot_passives_low) | schematic | met |
+| preamp_time_constant | at most 9 ns | 6.645 |  |  |  |  | schematic | met |
+| preamp_open_loop_gain | at least 60 dB | 68.32 | 69.43 | 66.37 | 66.31 | 63.55 (ff_hot_1v62) | schematic | met |
+| preamp_loop_fit | at most 0.05 K | 0.0879 * | 0.1417 * | 0.1417 * | 0.0691 * | 0.3551 * (ff_hot_1v62) | schematic | missed, pending |
+| preamp_stability_crossed | at least 60 deg |  |  |  |  | 68.16 (ss_hot_passives_low) | schematic | met |
+| preamp_cm_stability_crossed | at least 45 deg |  |  |  |  | 65.79 (ss_hot_passives_low) | schematic | met |
+| preamp_pulse_fit | at most 0.05 K |  |  |  |  | | | timed out in this run |
+| drivers_break_before_make | at least 1 ns | 4.06 | 5.13 | 5.13 | 3.17 | 3.04 (ff_hot_1v62) | schematic | met |
+| drivers_pulse_settle | at least 25 ns | 28.2 | 34.16 | 34.16 | 22.64 * | 20.44 * (ss_hot_passives_low) | schematic | missed, pending |
+| drivers_pulse_in_short | at least 3 ns | 7.45 | 8.52 | 8.52 | 5.992 | 4.81 (ss_hot_passives_low) | schematic | met |
+| mirror_ratio | 7.92 to 8.08 | 7.997 | 7.996 | 7.996 | 7.997 | 7.996 (ff_hot_1v62) | schematic | met |
+| filter_startup | at most 40 us |  |  |  |  | | | timed out in this run |
 
 `make headroom` lists the operating point at ss, 1.62 V and -40 C.
 
