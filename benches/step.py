@@ -15,7 +15,7 @@ FIGURES = ["before_mv_1", "before_mv_2", "before_mv_3", "dvbe_before_mv",
 
 def step_run(step_time, header, netlist, place):
     deck = run.deck_from_bench(BENCH, header, netlist, place, params={"step_time": step_time})
-    log = run.run_deck(deck, place, timeout_s=3600)
+    log = run.run_deck(deck, place, timeout_s=5400)
     return measure.parse_figures(log, FIGURES), measure.read_waveform(place / "output.txt")
 
 

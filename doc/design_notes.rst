@@ -614,10 +614,10 @@ Loop bench with twelve fixtures
 Bench time-outs in CI
    The previous CI run did not end within its 7200 s. signoff had killed the temperature bench's
    runs at tt and ff_hot after 60 minutes, because sixteen ngspice runs shared eight cores and a
-   250 us run then took 25 to 45 minutes. The whole-channel runs now have 60 minutes each and their
-   command benches 120. CI then ran the configurations side by side, and in that run the preamplifier
-   gain bench (30 minutes) and the filter start-up bench (10 minutes) timed out in turn. They now
-   have 120 and 60 minutes.
+   250 us run then took 25 to 45 minutes. CI now runs the configurations side by side, and in its
+   first such run the preamplifier gain bench (30 minutes) and the filter start-up bench (10 minutes)
+   timed out in turn, while the whole channel's runs took 40 to 50 minutes each. Each whole-channel
+   run now has 90 minutes and its command bench 180, and the two block benches 120 and 60.
 
 Chopped sequence lost in the solver's scatter
    The preamplifier gain bench's post script failed at tt in one blocks run and at ff_hot in

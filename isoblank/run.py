@@ -91,7 +91,7 @@ def run_deck(text, folder, timeout_s):
 READING = ["vout_mv", "dvbe_mv", *measure.SETTLING_AVERAGES]
 
 
-def channel_reading(bench, header, netlist, folder, temp_c=None, params=None, timeout_s=3600):
+def channel_reading(bench, header, netlist, folder, temp_c=None, params=None, timeout_s=5400):
     """One whole-channel run's figures: its output and delta-VBE, and its last three averages."""
     deck = deck_from_bench(bench, header, netlist, folder, temp_c=temp_c, params=params)
     log = run_deck(deck, folder, timeout_s=timeout_s)
