@@ -229,14 +229,14 @@ def alternating_limit(samples):
     if not all(math.isfinite(v) for v in values):
         raise ValueError("a sample is not finite")
     u0, u1, u2 = values[-3:]
-    # Below about 10 ppm (2.6 uV of the 0.26 V output) the changes are the solver's own scatter,
-    # with no sign pattern to read, so the level is their midpoint. 10 ppm of one temperature's
-    # gain moves the fit error by about 0.003 K.
-    if abs(u1 - u0) <= ALTERNATION_RESOLUTION and abs(u2 - u1) <= ALTERNATION_RESOLUTION:
-        return (u1 + u2) / 2, 0.0
-    ratio = -(u2 - u1) / (u1 - u0)
+    ratio = -(u2 - u1) / (u1 - u0) if u1 != u0 else math.nan
     # A DC error of a few ppm may also creep up slowly; the sequence holds for r above 1 too, and
     # only a change that does not alternate (r below 0) or one that runs away is no such sequence.
-    if not 0 <= ratio <= 2:
-        raise ValueError(f"the DC error does not alternate as a chopped sequence (r = {ratio:g})")
-    return (u2 + ratio * u1) / (1 + ratio), ratio
+    if 0 <= ratio <= 2:
+        return (u2 + ratio * u1) / (1 + ratio), ratio
+    # Below about 10 ppm (2.6 uV of the 0.26 V output) changes with no sign pattern are the
+    # solver's own scatter, so the level is their midpoint. 10 ppm of one temperature's gain moves
+    # the fit error by about 0.003 K.
+    if abs(u1 - u0) <= ALTERNATION_RESOLUTION and abs(u2 - u1) <= ALTERNATION_RESOLUTION:
+        return (u1 + u2) / 2, 0.0
+    raise ValueError(f"the DC error does not alternate as a chopped sequence (r = {ratio:g})")

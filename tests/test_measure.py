@@ -242,6 +242,19 @@ def test_alternating_limit_of_a_steady_sequence():
     assert measure.alternating_limit([0.3, 0.3, 0.3]) == (0.3, 0.0)
 
 
+def test_alternating_limit_extrapolates_a_small_alternating_error():
+    level, error, ratio = 0.9977, 4e-6, 0.8
+    samples = [level + (-1) ** j * error * ratio ** j for j in range(3)]
+    found, found_ratio = measure.alternating_limit(samples)
+    assert found == pytest.approx(level, abs=1e-12)
+    assert found_ratio == pytest.approx(ratio, rel=1e-9)
+
+
+def test_alternating_limit_refuses_a_jump_after_two_equal_samples():
+    with pytest.raises(ValueError):
+        measure.alternating_limit([0.3, 0.3, 0.31])
+
+
 def test_alternating_limit_of_solver_scatter():
     # the 27 C run without pulses at tt in one blocks run: -2608.21, -2607.75, -2606.83 ppm
     samples = [1 - 1e-6 * d for d in (2608.21, 2607.75, 2606.83)]

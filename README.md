@@ -53,6 +53,10 @@ passives) and ff_hot (ff, 1.98 V, 125 C, low passives).
 | settling left in the function reading | 0.02 K | 0.0002 K | no bound | no bound | 0.0004 K | missed, pending |
 | settling left in the step's static run | 0.02 K | 0.0004 K | 0.0001 K | 0.062 K | 0.0001 K | missed, pending |
 
+Note that the whole-channel readings at ss are not all settled. At -40 and 125 C their last
+chopping-period averages still move by up to 22 uV (0.015 K) per period at 250 us, so the settled
+rows miss there and the ss figures above carry that much uncertainty (see the design notes).
+
 The temperature bench prints the part of the error after the fit that the PNP pair leaves (from
 delta-VBE at the sense lines) and the part that the electronics leave (from the output over
 delta-VBE), each after the same fit:
@@ -66,8 +70,8 @@ delta-VBE), each after the same fit:
 The block rows come from `signoff run signoff/blocks.toml` in the clean-clone run of `.ci/run` on
 commit d9fa906, on the schematics, written by tools/results_table.py. That run's preamplifier gain
 and filter start-up benches timed out beside the whole channel (their limits are now longer). From
-local runs of the same design, `preamp_pulse_fit` reads 0.0039 K at tt and ss_cold and 0.0056 K at
-ff_hot, and `filter_startup` reads 14.1 to 26.7 us over the eight corners. A star marks a value that
+local runs of the same design, `preamp_pulse_fit` reads 0.0040 K at tt, 0.0039 K at ss_cold and
+0.0056 K at ff_hot, and `filter_startup` reads 14.1 to 26.7 us over the eight corners. A star marks a value that
 misses its limit, and the column of other corners gives the worst of the four crossings.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
