@@ -2,6 +2,10 @@ Isoblank whole channel from power-up
 .include spice/isoblank.spice
 .include benches/channel_bench.spice
 
+* At 1e-3 the solver let the readings at ss wander by up to 50 uV from one chopping period to the
+* next, and 3e-4 holds them within 1 uV.
+.option reltol=3e-4
+
 .control
 save v(outp) v(outn) v(xchannel.ph1) v(xchannel.hold) v(s1) v(s8) i(vsupply)
 * a step above 5 ns blurs the 2 ns bias pulse and the deadband's trip, and moved the output by 1 mV

@@ -416,16 +416,39 @@ Step at ss_hot
    now reads 0.003 K at tt, 0.016 K at ss_cold, 0.030 K at ss_hot and 0.008 K at ff_hot on the
    extracted core (``signoff run signoff/isoblank.toml``).
 
-Readings that wander at ss (attempt 1)
+Readings that wander at ss (attempts 1 and 2)
    On the extracted core the function and temperature benches' readings at -40 and 125 C at ss
-   (1.62 V) still move at 250 us, and they move faster from one chopping period to the next
-   (+1.9 then +12.6 uV at ss_cold, +16.2 then +21.7 uV at ss_hot), so the settled rows find no bound.
-   The same runs with 50 mV of supply ripple (the ripple bench) hold within 1 uV, and the readings at
-   27 and 85 C hold within 1.2 uV. The step bench's static run at ss_hot is 0.062 K from settled at
-   280 us. A largest step of 20 ns moved the ss_hot reading by 57 uV against 5 ns and settled it, so
-   part of the wander may be the solver's, whose relative tolerance of 1e-3 is large against a
-   20 uV change of a 0.57 V node. The next attempt runs the ss corners with a tighter tolerance to
-   tell the solver's part from the circuit's, and then runs longer where the circuit needs it.
+   (1.62 V) still moved at 250 us, and they moved faster from one chopping period to the next
+   (+1.9 then +12.6 uV at ss_cold, +16.2 then +21.7 uV at ss_hot), so the settled rows found no
+   bound. The step bench's static run at ss_hot was 0.062 K from settled at 280 us. A largest step
+   of 20 ns moved the ss_hot reading by 57 uV against 5 ns.
+
+   For the second attempt we ran the temperature bench's decks at -40 C (ss_cold) and 125 C
+   (ss_hot) to 400 us and took every chopping-period average from 100 us on. The table gives the
+   output at the end, the largest change over two periods after 270 us and the solver's time
+   points.
+
+   ===========================  =========  ===========  ===========  ===========
+   run                          corner     output       change       time points
+   ===========================  =========  ===========  ===========  ===========
+   reltol 1e-3, 5 ns            ss_cold    332.939 mV   16.6 uV      132309
+   reltol 1e-3, 2 ns            ss_cold    332.943 mV   0.14 uV      247355
+   reltol 1e-4, 5 ns            ss_cold    332.944 mV   0.28 uV      188436
+   reltol 1e-3, 5 ns            ss_hot     568.964 mV   57.1 uV      130155
+   reltol 3e-4, 5 ns            ss_hot     568.880 mV   0.82 uV      157440
+   reltol 1e-4, 5 ns            ss_hot     568.880 mV   0.67 uV      186032
+   ===========================  =========  ===========  ===========  ===========
+
+   At 1e-3 the ss_cold output held within 2 uV until 240 us, then rose by 26 uV and came back by
+   330 us, and the ss_hot output wandered between 568.90 and 568.99 mV to the end. Every tighter
+   run settled to the same value within 1 uV, so the wander was the solver's. Newton's tolerance
+   of 1e-3 is 570 uV on a 0.57 V node, and the filter's integrators add up what it leaves. The
+   function and step decks now set reltol to 3e-4, which costs 21% more time points than 1e-3
+   and 15% fewer than 1e-4. With it the temperature bench at ss_cold moves by 0.8 and then 0.4 uV
+   at -40 C, and the step bench's static run at ss_hot is 0.00007 K from settled
+   (``signoff sim`` of each bench at that corner, extracted core). A trtol of 70 beside reltol
+   1e-4 left the time points unchanged, and KLU in place of the default solver was 17% faster in
+   hold but slower once the channel ran, so neither was kept.
 
 Time before the bias pulse at fast corners (attempt 1)
    ``drivers_pulse_settle`` asks for 25 ns from the plate short closing to the R_b pulse, so that the

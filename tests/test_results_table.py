@@ -24,7 +24,7 @@ def make_table(values="values.csv"):
 
 def test_rows_come_in_order_with_the_included_limits_first():
     names = list(rows_of(make_table()))
-    assert names == ["error", "margin", "ratio", "model"]
+    assert names == ["error", "margin", "ratio", "model", "settled", "ripple"]
 
 
 def test_corner_columns_and_missed_cells():
@@ -69,7 +69,26 @@ def test_a_pending_row_with_no_value_is_not_built():
 
 def test_pending_rows_of_other_configurations_are_ignored():
     held = results_table.read_pending(CASES / "pending", "channel")
-    assert held == {"error", "model"}
+    assert held == {"error", "model", "settled"}
+
+
+def test_a_corner_with_no_value_misses():
+    settled = rows_of(make_table())["settled"]
+    assert settled[2:6] == ["0.001", "no value *", "no value *", "0.002"]
+    assert settled[-1] == "missed, pending |"
+
+
+def test_a_row_at_fewer_corners_leaves_the_others_blank():
+    ripple = rows_of(make_table())["ripple"]
+    assert ripple[2:6] == ["0.045", "", "", ""]
+    assert ripple[-1] == "met |"
+
+
+def test_a_corner_with_no_value_misses_when_not_pending():
+    config = results_table.read_config("tests/cases/results/channel.toml", ROOT)
+    found = results_table.read_values(CASES / "values.csv")
+    text = results_table.table(config, found, {"error", "model"}, "schematic")
+    assert rows_of(text)["settled"][-1] == "missed |"
 
 
 def test_a_row_with_no_value_that_is_not_pending_fails():

@@ -2,7 +2,8 @@
 
 Each row's values come from the run's spec/values.csv, its limit from the configuration and the
 files it includes, and its status from that and signoff/pending. A row with no value is listed only
-where signoff/pending holds it.
+where signoff/pending holds it, and a row that has values at some of its corners but not at others
+misses at those others.
 """
 
 import csv
@@ -101,13 +102,17 @@ def table(config, values, pending, label):
             blank = " | ".join("" for _ in LOCKED_CORNERS)
             lines.append(f"| {name} | {limit_text(spec)} | {blank} | | | pending, not built |")
             continue
-        columns = [cell(spec, found[c]) if c in found else "" for c in LOCKED_CORNERS]
+        # a corner that the row runs at but that left no finite figure, such as an unbounded tail
+        expected = spec.get("corners", LOCKED_CORNERS)
+        absent = [c for c in LOCKED_CORNERS if c in expected and c not in found]
+        columns = [cell(spec, found[c]) if c in found else "no value *" if c in absent else ""
+                   for c in LOCKED_CORNERS]
         others = {c: v for c, v in found.items() if c not in LOCKED_CORNERS}
         other = ""
         if others:
             corner = next(c for c, v in others.items() if v == worst(spec, others.values()))
             other = f"{cell(spec, others[corner])} ({corner})"
-        missed = any(misses(spec, v) for v in found.values())
+        missed = bool(absent) or any(misses(spec, v) for v in found.values())
         if not missed:
             status = "met"
         elif spec.get("stretch"):
