@@ -383,7 +383,9 @@ Temperature error after the fit
    then falling, from its op amp's DC gain falling from 2100 to 630 at 125 C. Each factor then got
    its own bench and row (see Filter gain falling when hot, Switch resistance against the filter's
    input, Bias pulse inside the gain and Drift of t_d). With those changes and the extracted core the
-   temperature bench reads 0.053 K at tt, 0.016 K at ss_cold and ss_hot and 0.063 K at ff_hot, the worse of 27 and 85 C (``signoff run signoff/isoblank.toml``, with the runs at 125 C for tt and ff_hot, which timed out, run again from the same decks).
+   temperature bench reads 0.054 K at tt, 0.067 K at ss_cold and ss_hot and 0.067 K at ff_hot, the
+   worse of 27 and 85 C (clean-clone ``.ci/run`` on 3b72f24). Before the solver's tolerance was
+   tightened to 3e-4 a local run read 0.016 K at ss, where the readings had not settled.
 
 Preamplifier closed-loop factor (attempt 1)
    ``preamp_loop_fit`` is missed on the schematic (0.088 K at tt, 0.141 K at ss, 0.069 K at ff_hot)
@@ -413,8 +415,8 @@ Preamplifier closed-loop factor (attempt 1)
 Step at ss_hot
    100 us after the step the output at ss_hot was 0.44 K short of its final value on average, and
    the worst instant read 0.52 K. Against a second run with the step from power-up the step bench
-   now reads 0.003 K at tt, 0.016 K at ss_cold, 0.030 K at ss_hot and 0.008 K at ff_hot on the
-   extracted core (``signoff run signoff/isoblank.toml``).
+   now reads 0.001 K at tt, 0.017 K at ss_cold, 0.034 K at ss_hot and 0.004 K at ff_hot on the
+   extracted core (clean-clone ``.ci/run`` on 3b72f24).
 
 Readings that wander at ss (attempts 1 and 2)
    On the extracted core the function and temperature benches' readings at -40 and 125 C at ss
@@ -641,6 +643,12 @@ Bench time-outs in CI
    first such run the preamplifier gain bench (30 minutes) and the filter start-up bench (10 minutes)
    timed out in turn, while the whole channel's runs took 40 to 50 minutes each. Each whole-channel
    run now has 90 minutes and its command bench 180, and the two block benches 120 and 60.
+   At the tighter solver tolerance a whole-channel run took 32 to 51 minutes beside the others, so
+   the function bench, a single run, has 90 minutes as well. The clean-clone run of ``.ci/run`` on
+   3b72f24 ended green in 5754 s, against 5272 s for the landing run before the tolerance changed.
+   It is not near the 30 minutes that the issue asks for. The whole channel has 30 runs of 250 to
+   280 us, each about 12 minutes on a core of its own, and the temperature bench repeats its four runs at
+   ss_cold and ss_hot because both corners sweep the same temperatures.
 
 Chopped sequence lost in the solver's scatter
    The preamplifier gain bench's post script failed at tt in one blocks run and at ff_hot in

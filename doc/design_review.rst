@@ -25,7 +25,7 @@ preamplifier core extracted in the whole channel (see Results in the README).
        current and the reference current's temperature coefficient come from the pair bench. The
        remaining excess is carried in the filter gain.
      - ``pair`` bench at every corner, ``temperature_error``
-     - pair met (0.12 K); temperature_error met, 0.063 K worst (ff_hot)
+     - pair met (0.12 K); temperature_error met, 0.067 K worst (ff_hot, clean-clone CI on 3b72f24)
    * - R2
      - The kit ties the PNP's XTI to its IS mismatch, so one device per side spreads the -40 to 125 C
        slope by 2.4% (3 sigma).
@@ -133,7 +133,7 @@ preamplifier core extracted in the whole channel (see Results in the README).
        ``deadband_fit``, ``temperature_error``
      - switch_path_fit, preamp_pulse_fit and deadband_fit met at every corner; filter_loop_fit met at
        the locked corners, 0.149 K at ff_hot_1v62 (open); preamp_loop_fit 0.069 to 0.142 K (open);
-       temperature_error met, 0.063 K worst (ff_hot)
+       temperature_error met, 0.067 K worst (ff_hot, clean-clone CI on 3b72f24)
    * - R13
      - At ss_hot a 3.6 mV step added 27.88 mV where the gain before it predicted 28.27 mV (1.4% short).
        A step row judged against the channel's own output after the step would pass it, and a
@@ -145,9 +145,10 @@ preamplifier core extracted in the whole channel (see Results in the README).
        is left to 0.02 K.
      - ``step_settling``, ``settled_function``, ``settled_temperature``, ``settled_ripple``,
        ``settled_step``
-     - step_settling met, 0.030 K worst (ss_hot). The 1.4% came from the reading before the step,
-       which still had 0.87 K to go at ss_hot. The settled rows miss at ss, where readings at -40
-       and 125 C still move at 250 us (open, see the design notes)
+     - step_settling met, 0.034 K worst (ss_hot). The 1.4% came from the reading before the step,
+       which still had 0.96 K to go at ss_hot. The settled rows are met at every corner, 0.0007 K
+       worst, once the whole-channel decks run at a solver tolerance of 3e-4 (clean-clone CI on
+       3b72f24, see the design notes)
    * - R14
      - A model that takes the deadband window's mean as a gain factor is 1.2% off, because the T
        network passes only 0.43 of the blanking. A window drawn at 105 kHz has a 105 kHz line 550

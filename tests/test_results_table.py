@@ -102,3 +102,39 @@ def test_a_row_with_no_value_that_is_not_pending_fails():
 def test_garbled_or_missing_values_fail(name):
     with pytest.raises(ValueError):
         results_table.read_values(CASES / name)
+
+
+def core_table(held):
+    config = results_table.read_config("tests/cases/results/core.toml", ROOT)
+    corners = results_table.read_corners("tests/cases/results/core.toml", ROOT)
+    found = results_table.read_values(CASES / "core_values.csv")
+    return rows_of(results_table.table(config, found, held, "extracted", corners))
+
+
+def test_corners_come_from_the_configuration():
+    assert results_table.read_corners("tests/cases/results/core.toml", ROOT) == ["tt", "ss_cold", "ff_hot"]
+    assert results_table.read_corners("tests/cases/results/channel.toml", ROOT) == []
+
+
+def test_a_corner_that_the_configuration_lacks_stays_blank():
+    margin = core_table(set())["margin"]
+    assert margin[2:6] == ["74.25", "77.72", "", "71.34"]
+    assert margin[-1] == "met |"
+
+
+def test_a_configured_corner_with_no_value_misses():
+    fit = core_table({"fit"})["fit"]
+    assert fit[2:6] == ["0.0986 *", "no value *", "", "0.0265"]
+    assert fit[-1] == "missed, pending |"
+
+
+def test_a_stretch_row_with_no_value_is_listed_without_pending():
+    stretch = core_table(set())["fit_stretch"]
+    assert stretch[-1] == "stretch, no value |"
+
+
+def test_a_statistic_over_samples_sits_in_its_corner():
+    spread = core_table(set())["spread"]
+    assert spread[1] == "at most 0.003333 mV/K, sigma/mean"
+    assert spread[2:6] == ["0.001997", "", "", ""]
+    assert spread[-1] == "met |"

@@ -28,6 +28,16 @@ def read_config(path, root="."):
     return rows + config.get("spec", [])
 
 
+def read_corners(path, root="."):
+    """The names of the [[corner]] entries of a configuration and of every file it includes."""
+    config = tomllib.loads(pathlib.Path(root, path).read_text())
+    names = []
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        names += read_corners(include, root)
+    return names + [corner["name"] for corner in config.get("corner", [])]
+
+
 def read_values(path):
     """{row: {corner: value}} from a values.csv. A value that is not a finite number fails."""
     path = pathlib.Path(path)
@@ -45,7 +55,9 @@ def read_values(path):
                 raise ValueError(f"{path}: {line['row']} at {line['where']} is not a number") from None
             if not math.isfinite(value):
                 raise ValueError(f"{path}: {line['row']} at {line['where']} is not finite")
-            values.setdefault(line["row"], {})[line["where"]] = value
+            # a statistic over samples is written as "tt, sigma/mean of 30 samples"
+            corner = line["where"].split(",")[0].strip()
+            values.setdefault(line["row"], {})[corner] = value
     return values
 
 
@@ -68,6 +80,8 @@ def misses(spec, value):
 
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if spec.get("statistic"):
+        unit += f", {spec['statistic']}"
     if "min" in spec and "max" in spec:
         return f"{spec['min']:g} to {spec['max']:g}{unit}"
     if "max" in spec:
@@ -90,12 +104,16 @@ def cell(spec, value):
     return f"{text} *" if misses(spec, value) else text
 
 
-def table(config, values, pending, label):
+def table(config, values, pending, label, corners=LOCKED_CORNERS):
     lines = ["| row | limit | " + " | ".join(LOCKED_CORNERS) + " | other corners | netlist | status |",
              "|---" * (len(LOCKED_CORNERS) + 5) + "|"]
     for spec in config:
         name = spec["name"]
         found = values.get(name, {})
+        if not found and spec.get("stretch"):
+            blank = " | ".join("" for _ in LOCKED_CORNERS)
+            lines.append(f"| {name} | {limit_text(spec)} | {blank} | | | stretch, no value |")
+            continue
         if not found:
             if name not in pending:
                 raise ValueError(f"row {name} has no value and is not pending")
@@ -103,7 +121,7 @@ def table(config, values, pending, label):
             lines.append(f"| {name} | {limit_text(spec)} | {blank} | | | pending, not built |")
             continue
         # a corner that the row runs at but that left no finite figure, such as an unbounded tail
-        expected = spec.get("corners", LOCKED_CORNERS)
+        expected = spec.get("corners", corners)
         absent = [c for c in LOCKED_CORNERS if c in expected and c not in found]
         columns = [cell(spec, found[c]) if c in found else "no value *" if c in absent else ""
                    for c in LOCKED_CORNERS]
@@ -133,7 +151,8 @@ def main(argv):
     name = pathlib.Path(config_path).stem
     config = read_config(config_path)
     values = read_values(pathlib.Path(folder) / "spec" / "values.csv")
-    print(table(config, values, read_pending(pending_path, name), label))
+    print(table(config, values, read_pending(pending_path, name), label,
+                read_corners(config_path) or LOCKED_CORNERS))
 
 
 if __name__ == "__main__":

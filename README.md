@@ -27,52 +27,59 @@ enters after the input chopper demodulates to odd multiples of 105 kHz, where th
 
 ## Results
 
-`make results` (tools/results_table.py) writes the tables of every row at every corner from the
-reports of the last signoff runs. The clean-clone run of `.ci/run` for this design had not ended when
-this page was last written. The figures below come from a local `signoff run signoff/isoblank.toml`
-on the extracted preamplifier core, with its fingers merged, and the other blocks' schematics. Its
-temperature runs at 125 C for tt and ff_hot timed out under load and were run again from the same
-decks. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high
-passives) and ff_hot (ff, 1.98 V, 125 C, low passives).
+The tables come from the clean-clone run of `.ci/run` on commit 3b72f24, which ended green after
+5754 s on 8 cores with every configuration in SIGNOFF OPEN. `make results` (tools/results_table.py)
+wrote them from that run's reports. The whole-channel rows of signoff/isoblank.toml run on the
+extracted preamplifier core, with its fingers merged, and on the other blocks' schematics. The
+corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high passives) and
+ff_hot (ff, 1.98 V, 125 C, low passives). A star marks a value that misses its limit.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | status |
-|---|---|---|---|---|---|---|
-| output against 8 (kT/q) ln 8, untrimmed | 3% (tt), 6% | +0.003% | -0.382% | -0.311% | +0.341% | met |
-| error after the two-point fit, 27 and 85 C | 0.5 K | 0.053 K | 0.016 K | 0.016 K | 0.063 K | met |
-| slope spread, 3 sigma, 30 seeds | 1.0% | 0.60% | | | | met |
-| deadband settling | 3 mV | 0.31 mV | 0.22 mV | 2.36 mV | 1.91 mV | met; 1 mV stretch missed |
-| error 100 us after a 20 K step, worst instant | 0.25 K | 0.003 K | 0.016 K | 0.030 K | 0.008 K | met |
-| shift under 50 mV of 2.1 MHz supply ripple | 0.1 K | 0.045 K | | | | met |
-| supply power | 4.0 mW | 1.53 mW | | | | met |
-| preamplifier phase margin | 60 deg | 74.3 deg | 77.7 deg | 74.7 deg | 71.3 deg | met |
-| preamplifier common-mode phase margin | 45 deg | 62.5 deg | 66.9 deg | 66.0 deg | 59.1 deg | met |
-| filter phase margin | 55 deg | 68.8 deg | 74.1 deg | 71.6 deg | 61.2 deg | met |
-| filter common-mode phase margin | 45 deg | 105.7 deg | 121.8 deg | 116.4 deg | 92.0 deg | met |
-| bias start-up | 20 us | 1.45 us | 2.17 us | 2.53 us | 1.06 us | met |
-| hold after reset | at least 40 us | 48.5 us | 48.5 us | 48.5 us | 48.5 us | met |
-| settling left in the function reading | 0.02 K | 0.0002 K | no bound | no bound | 0.0004 K | missed, pending |
-| settling left in the step's static run | 0.02 K | 0.0004 K | 0.0001 K | 0.062 K | 0.0001 K | missed, pending |
-
-Note that the whole-channel readings at ss are not all settled. At -40 and 125 C their last
-chopping-period averages still move by up to 22 uV (0.015 K) per period at 250 us, so the settled
-rows miss there and the ss figures above carry that much uncertainty (see the design notes).
+| row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| temperature_error | at most 0.5 K | 0.0541 | 0.0671 | 0.0671 | 0.0673 |  | extracted core | met |
+| slope_spread | at most 0.003333 mV/K, sigma/mean | 0.001997 |  |  |  |  | extracted core | met |
+| deadband_settling | at most 3 mV | 0.3077 | 0.2192 | 2.359 | 1.912 |  | extracted core | met |
+| deadband_settling_stretch | at most 1 mV | 0.3077 | 0.2192 | 2.359 * | 1.912 * |  | extracted core | stretch missed |
+| step_settling | at most 0.25 K | 0.0013 | 0.0172 | 0.0339 | 0.0038 |  | extracted core | met |
+| noise | at most 0.04 K rms |  |  |  |  | | | pending, not built |
+| noise_stretch | at most 0.025 K rms |  |  |  |  | | | stretch, no value |
+| supply_ripple | at most 0.1 K | 0.04764 |  |  |  |  | extracted core | met |
+| power | at most 4 mW | 1.534 |  |  |  |  | extracted core | met |
+| function_typical | -3 to 3 % | 0.00272 |  |  |  |  | extracted core | met |
+| function_corners | -6 to 6 % | 0.00272 | -0.3862 | -0.3297 | 0.3378 |  | extracted core | met |
+| preamp_stability | at least 60 deg | 74.26 | 77.74 | 74.75 | 71.34 |  | extracted core | met |
+| preamp_cm_stability | at least 45 deg | 62.49 | 66.9 | 65.96 | 59.08 |  | extracted core | met |
+| filter_stability | at least 55 deg | 68.84 | 74.12 | 71.56 | 61.17 |  | extracted core | met |
+| filter_cm_stability | at least 45 deg | 105.7 | 121.8 | 116.4 | 92 |  | extracted core | met |
+| bias_startup | at most 20 us | 1.45 | 2.167 | 2.526 | 1.056 |  | extracted core | met |
+| model_agreement | at most 0.2 K |  |  |  |  | | | pending, not built |
+| logic_bench | at most 0 |  |  |  |  | | | pending, not built |
+| logic_reset | at most 0 |  |  |  |  | | | pending, not built |
+| flow_setup_slack | at least 0 ns |  |  |  |  | | | pending, not built |
+| flow_hold_slack | at least 0 ns |  |  |  |  | | | pending, not built |
+| flow_violations | at most 0 |  |  |  |  | | | pending, not built |
+| hold_after_reset | at least 40 us | 48.55 | 48.55 | 48.55 | 48.55 |  | extracted core | met |
+| settled_function | at most 0.02 K | 0 | 0.00028 | 0.00064 | 0.00035 |  | extracted core | met |
+| settled_temperature | at most 0.02 K | 0.00028 | 0.00068 | 0.00068 | 0.00035 |  | extracted core | met |
+| settled_ripple | at most 0.02 K | 0.00028 |  |  |  |  | extracted core | met |
+| settled_step | at most 0.02 K | 0.00014 | 0.00021 | 7e-05 | 0.00042 |  | extracted core | met |
 
 The temperature bench prints the part of the error after the fit that the PNP pair leaves (from
 delta-VBE at the sense lines) and the part that the electronics leave (from the output over
-delta-VBE), each after the same fit:
+delta-VBE), each after the same fit. In the same run it read:
 
 | corner | error at 27 C | error at 85 C | pair at 27 C | pair at 85 C | electronics, worst |
 |---|---|---|---|---|---|
-| tt | +0.006 K | +0.053 K | -0.089 K | -0.054 K | 0.107 K |
-| ss_cold, ss_hot | -0.014 K | +0.016 K | -0.079 K | -0.045 K | 0.066 K |
-| ff_hot | +0.015 K | +0.063 K | -0.103 K | -0.068 K | 0.132 K |
+| tt | +0.010 K | +0.054 K | -0.089 K | -0.054 K | 0.108 K |
+| ss_cold, ss_hot | +0.020 K | +0.067 K | -0.079 K | -0.045 K | 0.112 K |
+| ff_hot | +0.019 K | +0.067 K | -0.104 K | -0.068 K | 0.136 K |
 
-The block rows come from `signoff run signoff/blocks.toml` in the clean-clone run of `.ci/run` on
-commit d9fa906, on the schematics, written by tools/results_table.py. That run's preamplifier gain
-and filter start-up benches timed out beside the whole channel (their limits are now longer). From
-local runs of the same design, `preamp_pulse_fit` reads 0.0040 K at tt, 0.0039 K at ss_cold and
-0.0056 K at ff_hot, and `filter_startup` reads 14.1 to 26.7 us over the eight corners. A star marks a value that
-misses its limit, and the column of other corners gives the worst of the four crossings.
+The step bench also prints the incremental gain over the step beside the ratio before it. At ss_hot
+they read 7.715 and 7.877, because the reading before the step, at 160 us, is still 0.96 K from
+settled. The step row therefore compares the output with the run that has the step from power-up.
+
+The block rows come from signoff/blocks.toml in the same run, on the schematics. The column of other
+corners gives the worst of the four crossings of supply and passives.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -91,12 +98,19 @@ misses its limit, and the column of other corners gives the worst of the four cr
 | preamp_loop_fit | at most 0.05 K | 0.0879 * | 0.1417 * | 0.1417 * | 0.0691 * | 0.3551 * (ff_hot_1v62) | schematic | missed, pending |
 | preamp_stability_crossed | at least 60 deg |  |  |  |  | 68.16 (ss_hot_passives_low) | schematic | met |
 | preamp_cm_stability_crossed | at least 45 deg |  |  |  |  | 65.79 (ss_hot_passives_low) | schematic | met |
-| preamp_pulse_fit | at most 0.05 K |  |  |  |  | | | timed out in this run |
+| preamp_pulse_fit | at most 0.05 K | 0.004 | 0.0039 |  | 0.0056 |  | schematic | met |
 | drivers_break_before_make | at least 1 ns | 4.06 | 5.13 | 5.13 | 3.17 | 3.04 (ff_hot_1v62) | schematic | met |
 | drivers_pulse_settle | at least 25 ns | 28.2 | 34.16 | 34.16 | 22.64 * | 20.44 * (ss_hot_passives_low) | schematic | missed, pending |
 | drivers_pulse_in_short | at least 3 ns | 7.45 | 8.52 | 8.52 | 5.992 | 4.81 (ss_hot_passives_low) | schematic | met |
 | mirror_ratio | 7.92 to 8.08 | 7.997 | 7.996 | 7.996 | 7.997 | 7.996 (ff_hot_1v62) | schematic | met |
-| filter_startup | at most 40 us |  |  |  |  | | | timed out in this run |
+| filter_startup | at most 40 us | 19.39 | 26.69 | 23.16 | 14.12 | 25.22 (ss_cold_1v98) | schematic | met |
+
+signoff/preamp_core.toml checks the drawn core alone, on its extracted netlist, in the same run.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| phase_margin | at least 60 deg | 74.25 | 77.72 |  | 71.34 |  | extracted | met |
+| preamp_loop_fit | at most 0.05 K | 0.0986 * | 0.1604 * |  | 0.0765 * |  | extracted | missed, pending |
 
 `make headroom` lists the operating point at ss, 1.62 V and -40 C.
 
@@ -183,18 +197,20 @@ each condition, because ngspice's Icarus co-simulation does not survive a second
 session.
 
 The whole-channel benches start from VDD = 0, release the reset as soon as the supply is final, and
-drive CLK and RST_N through a source resistance with 1 ns edges. The PNP arrays sit at the far end of
-force lines (50 Ohm, 1 pF) and sense lines (100 Ohm, 1 pF), and each output is loaded with 2 pF. The
-output is read at 250 us as its average over one chopping period, as a converter synchronous with the
-chopping clock would read it, and its ripple is printed beside it. Each reading also prints its last
-three chopping-period averages, and a post script extrapolates what is left of their change as a
-geometric tail; the settled rows hold that to 0.02 K. The temperature bench prints, beside the error
-after the fit, the pair's part (from delta-VBE at the sense lines) and the electronics' part (from
-the output over delta-VBE), each after the same fit. The step bench runs the channel twice, once with
-the 3.6 mV step at 170 us and once with it from power-up, and takes the worst instantaneous
-difference over one chopping period from 100 us after the step. ngspice has no periodic noise
-analysis and its devices are silent in transient, so the noise row will be an estimate from .noise
-with the model's folding.
+drive CLK and RST_N through a source resistance with 1 ns edges. The PNP arrays sit at the far end
+of force lines (50 Ohm, 1 pF) and sense lines (100 Ohm, 1 pF), and each output is loaded with 2 pF.
+The output is read at 250 us as its average over one chopping period, as a converter synchronous
+with the chopping clock would read it, and its ripple is printed beside it. Each reading also prints
+its last three chopping-period averages, and a post script extrapolates what is left of their change
+as a geometric tail; the settled rows hold that to 0.02 K. The function and step decks run ngspice
+at a relative tolerance of 3e-4, because at its default of 1e-3 the readings at ss wandered by up to
+57 uV from one chopping period to the next. The temperature bench prints, beside the error after the
+fit, the pair's part (from delta-VBE at the sense lines) and the electronics' part (from the output
+over delta-VBE), each after the same fit. The step bench runs the channel twice, once with the 3.6
+mV step at 170 us and once with it from power-up, and takes the worst instantaneous difference over
+one chopping period from 100 us after the step. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the noise row will be an estimate from .noise with the model's
+folding.
 
 signoff/blocks.toml holds the block benches, on schematics. Each gain factor of the channel has a
 bench that computes it at -40, 27, 85 and 125 C inside each corner and a row of 0.05 K on the error
