@@ -2,8 +2,8 @@ Isoblank whole channel from power-up
 .include spice/isoblank.spice
 .include benches/channel_bench.spice
 
-* At 1e-3 the solver let the readings at ss wander by up to 50 uV from one chopping period to the
-* next, and 3e-4 holds them within 1 uV.
+* At 1e-3 the solver let the readings at ss wander by up to 57 uV over two chopping periods, and
+* 3e-4 holds them within 1 uV.
 .option reltol=3e-4
 
 .control

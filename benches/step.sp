@@ -7,8 +7,8 @@ Whole channel with a 3.6 mV step at the sensor pins
 .param step_size=3.6m
 .param step_time=170u
 
-* At 1e-3 the solver let the readings at ss wander by up to 50 uV from one chopping period to the
-* next, and 3e-4 holds them within 1 uV.
+* At 1e-3 the solver let the readings at ss wander by up to 57 uV over two chopping periods, and
+* 3e-4 holds them within 1 uV.
 .option reltol=3e-4
 
 .control

@@ -638,17 +638,17 @@ Loop bench with twelve fixtures
 
 Bench time-outs in CI
    The previous CI run did not end within its 7200 s. signoff had killed the temperature bench's
-   runs at tt and ff_hot after 60 minutes, because sixteen ngspice runs shared eight cores and a
-   250 us run then took 25 to 45 minutes. CI now runs the configurations side by side, and in its
-   first such run the preamplifier gain bench (30 minutes) and the filter start-up bench (10 minutes)
+   runs at tt and ff_hot after 60 minutes, because sixteen ngspice runs shared eight cores and a 250
+   us run then took 25 to 45 minutes. CI now runs the configurations side by side, and in its first
+   such run the preamplifier gain bench (30 minutes) and the filter start-up bench (10 minutes)
    timed out in turn, while the whole channel's runs took 40 to 50 minutes each. Each whole-channel
-   run now has 90 minutes and its command bench 180, and the two block benches 120 and 60.
-   At the tighter solver tolerance a whole-channel run took 32 to 51 minutes beside the others, so
-   the function bench, a single run, has 90 minutes as well. The clean-clone run of ``.ci/run`` on
+   run now has 90 minutes and its command bench 180, and the two block benches 120 and 60. At the
+   tighter solver tolerance a whole-channel run took 32 to 51 minutes beside the others, so the
+   function bench, a single run, has 90 minutes as well. The clean-clone run of ``.ci/run`` on
    3b72f24 ended green in 5754 s, against 5272 s for the landing run before the tolerance changed.
-   It is not near the 30 minutes that the issue asks for. The whole channel has 30 runs of 250 to
-   280 us, each about 12 minutes on a core of its own, and the temperature bench repeats its four runs at
-   ss_cold and ss_hot because both corners sweep the same temperatures.
+   It is not near the 30 minutes that the specification aims CI at. The whole channel has 30 runs of 250 to
+   280 us, each about 12 minutes on a core of its own, and the temperature bench repeats its four
+   runs at ss_cold and ss_hot because both corners sweep the same temperatures.
 
 Chopped sequence lost in the solver's scatter
    The preamplifier gain bench's post script failed at tt in one blocks run and at ff_hot in
@@ -662,3 +662,12 @@ A headroom listing that could not fail
    ``signoff sim`` exits 0 even when a deck prints no figure, so ``make headroom`` passed whatever the
    benches did. The target now looks for each bench's main figure in its output and fails without
    it.
+
+Results table that passed a missing corner
+   signoff leaves a figure that is not finite, such as an unbounded settling tail, out of
+   spec/values.csv. tools/results_table.py judged a row only on the values it found, so a settled row
+   that failed at ss and passed at tt and ff_hot would have been listed as met. It also took a
+   statistic's "tt, sigma/mean of 30 samples" as a corner of its own and failed on a stretch row
+   with no figure. A corner that the row runs at but that has no value is now shown as a miss, the
+   corners come from each configuration, and a statistic sits under its corner. Each case has a
+   test in tests/test_results_table.py.

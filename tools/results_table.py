@@ -15,27 +15,24 @@ import tomllib
 LOCKED_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 
-def read_config(path, root="."):
-    """The [[spec]] rows of a configuration and of every file it includes, in order.
-
-    As in signoff, an include's path is taken from the project's root.
-    """
+def read_entries(path, key, root="."):
+    """The entries of one array of tables, such as [[spec]], in a configuration and every file it
+    includes, the included ones first. As in signoff, an include's path is taken from the project's
+    root."""
     config = tomllib.loads(pathlib.Path(root, path).read_text())
-    rows = []
+    entries = []
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        rows += read_config(include, root)
-    return rows + config.get("spec", [])
+        entries += read_entries(include, key, root)
+    return entries + config.get(key, [])
+
+
+def read_config(path, root="."):
+    return read_entries(path, "spec", root)
 
 
 def read_corners(path, root="."):
-    """The names of the [[corner]] entries of a configuration and of every file it includes."""
-    config = tomllib.loads(pathlib.Path(root, path).read_text())
-    names = []
-    includes = config.get("include", [])
-    for include in [includes] if isinstance(includes, str) else includes:
-        names += read_corners(include, root)
-    return names + [corner["name"] for corner in config.get("corner", [])]
+    return [corner["name"] for corner in read_entries(path, "corner", root)]
 
 
 def read_values(path):
@@ -107,18 +104,18 @@ def cell(spec, value):
 def table(config, values, pending, label, corners=LOCKED_CORNERS):
     lines = ["| row | limit | " + " | ".join(LOCKED_CORNERS) + " | other corners | netlist | status |",
              "|---" * (len(LOCKED_CORNERS) + 5) + "|"]
+    blank = " | ".join("" for _ in LOCKED_CORNERS)
     for spec in config:
         name = spec["name"]
         found = values.get(name, {})
-        if not found and spec.get("stretch"):
-            blank = " | ".join("" for _ in LOCKED_CORNERS)
-            lines.append(f"| {name} | {limit_text(spec)} | {blank} | | | stretch, no value |")
-            continue
         if not found:
-            if name not in pending:
+            if spec.get("stretch"):
+                status = "stretch, no value"
+            elif name in pending:
+                status = "pending, not built"
+            else:
                 raise ValueError(f"row {name} has no value and is not pending")
-            blank = " | ".join("" for _ in LOCKED_CORNERS)
-            lines.append(f"| {name} | {limit_text(spec)} | {blank} | | | pending, not built |")
+            lines.append(f"| {name} | {limit_text(spec)} | {blank} | | | {status} |")
             continue
         # a corner that the row runs at but that left no finite figure, such as an unbounded tail
         expected = spec.get("corners", corners)
