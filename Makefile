@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist schematics rtl layout extracted layout_plot results test channel signoff headroom crossings clean
+.PHONY: all netlist rtl logic flow model_records datasheet_plots layout extracted layout_plot results test channel signoff headroom crossings clean
 
 all: netlist rtl layout extracted
 
@@ -19,11 +19,6 @@ build/cells/%.spice: cells/%.sch
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' build/cells/$*.raw.spice > $@
 	@rm -f build/cells/$*.raw.spice
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
-
-# The leaf cells are written from the device tables in tools/schematics.
-SCHEMATICS := bias mirror pnp_pair preamp_core preamp_drivers oneshot filter
-schematics:
-	@for cell in $(SCHEMATICS); do $(PYTHON) tools/schematics/$$cell.py || exit 1; done
 
 rtl: build/rtl/timing.vvp
 
@@ -62,6 +57,28 @@ results:
 	@$(PYTHON) tools/results_table.py signoff/blocks.toml build/signoff/blocks signoff/pending schematic
 	@echo
 	@$(PYTHON) tools/results_table.py signoff/preamp_core.toml build/signoff/preamp_core signoff/pending extracted
+
+# The timing logic's Icarus benches, and its run through the stock OpenROAD flow and OpenSTA
+logic:
+	@mkdir -p build/logic
+	SIGNOFF_DIR=build/logic PYTHONPATH=. $(PYTHON) benches/logic.py
+
+flow:
+	@mkdir -p build/flow
+	SIGNOFF_DIR=build/flow PYTHONPATH=. $(PYTHON) benches/flow.py
+
+# The model's long records, from a model bench run at tt: the output from -40 to 125 C, the noise
+# spectrum and the converter residue. signoff sim exits 0 even when the bench fails, so the records
+# script looks for the run's factors itself.
+model_records: all
+	signoff sim signoff/isoblank.toml model --corner tt
+	$(PYTHON) -m model.records build/signoff/isoblank.sim.model doc/records
+
+# The datasheet's plots, from the last signoff run of signoff/isoblank.toml and the model's records.
+# They need matplotlib (python3-matplotlib), which CI does not install because it does not plot.
+RUN_NAME ?= the last signoff run
+datasheet_plots:
+	$(PYTHON) tools/datasheet_plots.py build/signoff/isoblank doc/records doc "$(RUN_NAME)"
 
 test: all
 	$(PYTHON) -m pytest -q tests

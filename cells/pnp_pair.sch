@@ -4,207 +4,285 @@ K {}
 V {}
 S {}
 E {}
-T {Written by tools/schematics/pnp_pair.py; change the device table there and run make schematics.} -400 -680 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=E1}
-C {iopin.sym} -400 -580 0 0 {name=p2 lab=E8}
-C {iopin.sym} -400 -560 0 0 {name=p3 lab=VSS}
-T {Common centroid, 6 rows of 8 in a dummy ring, A is QA (E1) and B is QB (E8)} -400 -400 0 0 0.3 0.3 {}
-T {A B A B B A B A} -400 -360 0 0 0.3 0.3 {}
-T {B A B A A B A B} -400 -330 0 0 0.3 0.3 {}
-T {A B A B B A B A} -400 -300 0 0 0.3 0.3 {}
-T {A B A B B A B A} -400 -270 0 0 0.3 0.3 {}
-T {B A B A A B A B} -400 -240 0 0 0.3 0.3 {}
-T {A B A B B A B A} -400 -210 0 0 0.3 0.3 {}
-T {24 units a side, 0.42 and 3.3 uA a unit, keep high injection (IKF) small.} -400 -160 0 0 0.3 0.3 {}
+C {iopin.sym} -200 -60 0 1 {name=p1 lab=E1}
+C {iopin.sym} -200 580 0 1 {name=p2 lab=E8}
+C {iopin.sym} -200 1160 0 0 {name=p3 lab=VSS}
 C {sky130_fd_pr/pnp_05v5.sym} 0 0 0 0 {name=QA1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=E1}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 0 0 0 {name=QB1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l4 lab=E8}
-C {lab_pin.sym} 180 0 0 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 220 30 0 1 {name=l6 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 0 0 0 {name=QA2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l7 lab=E1}
-C {lab_pin.sym} 380 0 0 0 {name=l8 lab=VSS}
-C {lab_pin.sym} 420 30 0 1 {name=l9 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 0 0 0 {name=QB2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l10 lab=E8}
-C {lab_pin.sym} 580 0 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 620 30 0 1 {name=l12 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 0 0 0 {name=QB3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l13 lab=E8}
-C {lab_pin.sym} 780 0 0 0 {name=l14 lab=VSS}
-C {lab_pin.sym} 820 30 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 0 0 0 {name=QA3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l16 lab=E1}
-C {lab_pin.sym} 980 0 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} 1020 30 0 1 {name=l18 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 0 0 0 {name=QB4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l19 lab=E8}
-C {lab_pin.sym} 1180 0 0 0 {name=l20 lab=VSS}
-C {lab_pin.sym} 1220 30 0 1 {name=l21 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1400 0 0 0 {name=QA4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l22 lab=E1}
-C {lab_pin.sym} 1380 0 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 1420 30 0 1 {name=l24 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 0 200 0 0 {name=QB5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l25 lab=E8}
-C {lab_pin.sym} -20 200 0 0 {name=l26 lab=VSS}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 200 0 0 {name=QA5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 220 170 0 1 {name=l28 lab=E1}
-C {lab_pin.sym} 180 200 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} 220 230 0 1 {name=l30 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 200 0 0 {name=QB6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 170 0 1 {name=l31 lab=E8}
-C {lab_pin.sym} 380 200 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} 420 230 0 1 {name=l33 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 200 0 0 {name=QA6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 170 0 1 {name=l34 lab=E1}
-C {lab_pin.sym} 580 200 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 620 230 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 200 0 0 {name=QA7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 170 0 1 {name=l37 lab=E1}
-C {lab_pin.sym} 780 200 0 0 {name=l38 lab=VSS}
-C {lab_pin.sym} 820 230 0 1 {name=l39 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 200 0 0 {name=QB7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 1 {name=l40 lab=E8}
-C {lab_pin.sym} 980 200 0 0 {name=l41 lab=VSS}
-C {lab_pin.sym} 1020 230 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 200 0 0 {name=QA8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l43 lab=E1}
-C {lab_pin.sym} 1180 200 0 0 {name=l44 lab=VSS}
-C {lab_pin.sym} 1220 230 0 1 {name=l45 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1400 200 0 0 {name=QB8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=l46 lab=E8}
-C {lab_pin.sym} 1380 200 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 1420 230 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 0 400 0 0 {name=QA9 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 1 {name=l49 lab=E1}
-C {lab_pin.sym} -20 400 0 0 {name=l50 lab=VSS}
-C {lab_pin.sym} 20 430 0 1 {name=l51 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 400 0 0 {name=QB9 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 220 370 0 1 {name=l52 lab=E8}
-C {lab_pin.sym} 180 400 0 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 220 430 0 1 {name=l54 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 400 0 0 {name=QA10 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 370 0 1 {name=l55 lab=E1}
-C {lab_pin.sym} 380 400 0 0 {name=l56 lab=VSS}
-C {lab_pin.sym} 420 430 0 1 {name=l57 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 400 0 0 {name=QB10 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 370 0 1 {name=l58 lab=E8}
-C {lab_pin.sym} 580 400 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 620 430 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 400 0 0 {name=QB11 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 370 0 1 {name=l61 lab=E8}
-C {lab_pin.sym} 780 400 0 0 {name=l62 lab=VSS}
-C {lab_pin.sym} 820 430 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 400 0 0 {name=QA11 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 1 {name=l64 lab=E1}
-C {lab_pin.sym} 980 400 0 0 {name=l65 lab=VSS}
-C {lab_pin.sym} 1020 430 0 1 {name=l66 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 400 0 0 {name=QB12 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l67 lab=E8}
-C {lab_pin.sym} 1180 400 0 0 {name=l68 lab=VSS}
-C {lab_pin.sym} 1220 430 0 1 {name=l69 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1400 400 0 0 {name=QA12 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 1 {name=l70 lab=E1}
-C {lab_pin.sym} 1380 400 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 1420 430 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 0 600 0 0 {name=QA13 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l73 lab=E1}
-C {lab_pin.sym} -20 600 0 0 {name=l74 lab=VSS}
-C {lab_pin.sym} 20 630 0 1 {name=l75 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 600 0 0 {name=QB13 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 220 570 0 1 {name=l76 lab=E8}
-C {lab_pin.sym} 180 600 0 0 {name=l77 lab=VSS}
-C {lab_pin.sym} 220 630 0 1 {name=l78 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 600 0 0 {name=QA14 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l79 lab=E1}
-C {lab_pin.sym} 380 600 0 0 {name=l80 lab=VSS}
-C {lab_pin.sym} 420 630 0 1 {name=l81 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 600 0 0 {name=QB14 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 1 {name=l82 lab=E8}
-C {lab_pin.sym} 580 600 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 620 630 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 600 0 0 {name=QB15 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l85 lab=E8}
-C {lab_pin.sym} 780 600 0 0 {name=l86 lab=VSS}
-C {lab_pin.sym} 820 630 0 1 {name=l87 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 600 0 0 {name=QA15 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 570 0 1 {name=l88 lab=E1}
-C {lab_pin.sym} 980 600 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 1020 630 0 1 {name=l90 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 600 0 0 {name=QB16 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 1 {name=l91 lab=E8}
-C {lab_pin.sym} 1180 600 0 0 {name=l92 lab=VSS}
-C {lab_pin.sym} 1220 630 0 1 {name=l93 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1400 600 0 0 {name=QA16 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1420 570 0 1 {name=l94 lab=E1}
-C {lab_pin.sym} 1380 600 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 1420 630 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 0 800 0 0 {name=QB17 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=l97 lab=E8}
-C {lab_pin.sym} -20 800 0 0 {name=l98 lab=VSS}
-C {lab_pin.sym} 20 830 0 1 {name=l99 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 800 0 0 {name=QA17 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 220 770 0 1 {name=l100 lab=E1}
-C {lab_pin.sym} 180 800 0 0 {name=l101 lab=VSS}
-C {lab_pin.sym} 220 830 0 1 {name=l102 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 800 0 0 {name=QB18 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 770 0 1 {name=l103 lab=E8}
-C {lab_pin.sym} 380 800 0 0 {name=l104 lab=VSS}
-C {lab_pin.sym} 420 830 0 1 {name=l105 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 800 0 0 {name=QA18 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 770 0 1 {name=l106 lab=E1}
-C {lab_pin.sym} 580 800 0 0 {name=l107 lab=VSS}
-C {lab_pin.sym} 620 830 0 1 {name=l108 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 800 0 0 {name=QA19 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l109 lab=E1}
-C {lab_pin.sym} 780 800 0 0 {name=l110 lab=VSS}
-C {lab_pin.sym} 820 830 0 1 {name=l111 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 800 0 0 {name=QB19 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 1 {name=l112 lab=E8}
-C {lab_pin.sym} 980 800 0 0 {name=l113 lab=VSS}
-C {lab_pin.sym} 1020 830 0 1 {name=l114 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 800 0 0 {name=QA20 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 1 {name=l115 lab=E1}
-C {lab_pin.sym} 1180 800 0 0 {name=l116 lab=VSS}
-C {lab_pin.sym} 1220 830 0 1 {name=l117 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1400 800 0 0 {name=QB20 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 1 {name=l118 lab=E8}
-C {lab_pin.sym} 1380 800 0 0 {name=l119 lab=VSS}
-C {lab_pin.sym} 1420 830 0 1 {name=l120 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 0 1000 0 0 {name=QA21 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l121 lab=E1}
-C {lab_pin.sym} -20 1000 0 0 {name=l122 lab=VSS}
-C {lab_pin.sym} 20 1030 0 1 {name=l123 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 200 1000 0 0 {name=QB21 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 220 970 0 1 {name=l124 lab=E8}
-C {lab_pin.sym} 180 1000 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 220 1030 0 1 {name=l126 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 400 1000 0 0 {name=QA22 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l127 lab=E1}
-C {lab_pin.sym} 380 1000 0 0 {name=l128 lab=VSS}
-C {lab_pin.sym} 420 1030 0 1 {name=l129 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 600 1000 0 0 {name=QB22 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 620 970 0 1 {name=l130 lab=E8}
-C {lab_pin.sym} 580 1000 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 620 1030 0 1 {name=l132 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 800 1000 0 0 {name=QB23 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 820 970 0 1 {name=l133 lab=E8}
-C {lab_pin.sym} 780 1000 0 0 {name=l134 lab=VSS}
-C {lab_pin.sym} 820 1030 0 1 {name=l135 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1000 1000 0 0 {name=QA23 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 1 {name=l136 lab=E1}
-C {lab_pin.sym} 980 1000 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 1020 1030 0 1 {name=l138 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1200 1000 0 0 {name=QB24 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l139 lab=E8}
-C {lab_pin.sym} 1180 1000 0 0 {name=l140 lab=VSS}
-C {lab_pin.sym} 1220 1030 0 1 {name=l141 lab=VSS}
-C {sky130_fd_pr/pnp_05v5.sym} 1400 1000 0 0 {name=QA24 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 1 {name=l142 lab=E1}
-C {lab_pin.sym} 1380 1000 0 0 {name=l143 lab=VSS}
-C {lab_pin.sym} 1420 1030 0 1 {name=l144 lab=VSS}
+C {sky130_fd_pr/pnp_05v5.sym} 0 640 0 0 {name=QB1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 200 0 0 0 {name=QA2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 200 640 0 0 {name=QB2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 400 640 0 0 {name=QB3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 400 0 0 0 {name=QA3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 600 640 0 0 {name=QB4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 600 0 0 0 {name=QA4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 800 640 0 0 {name=QB5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 800 0 0 0 {name=QA5 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1000 640 0 0 {name=QB6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1000 0 0 0 {name=QA6 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1200 0 0 0 {name=QA7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1200 640 0 0 {name=QB7 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1400 0 0 0 {name=QA8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1400 640 0 0 {name=QB8 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 0 180 0 0 {name=QA9 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 0 820 0 0 {name=QB9 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 200 180 0 0 {name=QA10 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 200 820 0 0 {name=QB10 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 400 820 0 0 {name=QB11 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 400 180 0 0 {name=QA11 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 600 820 0 0 {name=QB12 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 600 180 0 0 {name=QA12 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 800 180 0 0 {name=QA13 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 800 820 0 0 {name=QB13 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1000 180 0 0 {name=QA14 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1000 820 0 0 {name=QB14 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1200 820 0 0 {name=QB15 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1200 180 0 0 {name=QA15 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1400 820 0 0 {name=QB16 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1400 180 0 0 {name=QA16 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 0 1000 0 0 {name=QB17 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 0 360 0 0 {name=QA17 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 200 1000 0 0 {name=QB18 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 200 360 0 0 {name=QA18 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 400 360 0 0 {name=QA19 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 400 1000 0 0 {name=QB19 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 600 360 0 0 {name=QA20 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 600 1000 0 0 {name=QB20 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 800 360 0 0 {name=QA21 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 800 1000 0 0 {name=QB21 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1000 360 0 0 {name=QA22 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1000 1000 0 0 {name=QB22 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1200 1000 0 0 {name=QB23 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1200 360 0 0 {name=QA23 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1400 1000 0 0 {name=QB24 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 1400 360 0 0 {name=QA24 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+N 20 -30 20 -60 {lab=E1}
+N -20 0 -40 0 {lab=VSS}
+N -40 0 -40 60 {lab=VSS}
+N 20 30 20 60 {lab=VSS}
+N 220 -30 220 -60 {lab=E1}
+N 180 0 160 0 {lab=VSS}
+N 160 0 160 60 {lab=VSS}
+N 220 30 220 60 {lab=VSS}
+N 420 -30 420 -60 {lab=E1}
+N 380 0 360 0 {lab=VSS}
+N 360 0 360 60 {lab=VSS}
+N 420 30 420 60 {lab=VSS}
+N 620 -30 620 -60 {lab=E1}
+N 580 0 560 0 {lab=VSS}
+N 560 0 560 60 {lab=VSS}
+N 620 30 620 60 {lab=VSS}
+N 820 -30 820 -60 {lab=E1}
+N 780 0 760 0 {lab=VSS}
+N 760 0 760 60 {lab=VSS}
+N 820 30 820 60 {lab=VSS}
+N 1020 -30 1020 -60 {lab=E1}
+N 980 0 960 0 {lab=VSS}
+N 960 0 960 60 {lab=VSS}
+N 1020 30 1020 60 {lab=VSS}
+N 1220 -30 1220 -60 {lab=E1}
+N 1180 0 1160 0 {lab=VSS}
+N 1160 0 1160 60 {lab=VSS}
+N 1220 30 1220 60 {lab=VSS}
+N 1420 -30 1420 -60 {lab=E1}
+N 1380 0 1360 0 {lab=VSS}
+N 1360 0 1360 60 {lab=VSS}
+N 1420 30 1420 60 {lab=VSS}
+N 20 -60 1420 -60 {lab=E1}
+N -80 -60 20 -60 {lab=E1}
+N -40 60 1420 60 {lab=VSS}
+N 20 150 20 120 {lab=E1}
+N -20 180 -40 180 {lab=VSS}
+N -40 180 -40 240 {lab=VSS}
+N 20 210 20 240 {lab=VSS}
+N 220 150 220 120 {lab=E1}
+N 180 180 160 180 {lab=VSS}
+N 160 180 160 240 {lab=VSS}
+N 220 210 220 240 {lab=VSS}
+N 420 150 420 120 {lab=E1}
+N 380 180 360 180 {lab=VSS}
+N 360 180 360 240 {lab=VSS}
+N 420 210 420 240 {lab=VSS}
+N 620 150 620 120 {lab=E1}
+N 580 180 560 180 {lab=VSS}
+N 560 180 560 240 {lab=VSS}
+N 620 210 620 240 {lab=VSS}
+N 820 150 820 120 {lab=E1}
+N 780 180 760 180 {lab=VSS}
+N 760 180 760 240 {lab=VSS}
+N 820 210 820 240 {lab=VSS}
+N 1020 150 1020 120 {lab=E1}
+N 980 180 960 180 {lab=VSS}
+N 960 180 960 240 {lab=VSS}
+N 1020 210 1020 240 {lab=VSS}
+N 1220 150 1220 120 {lab=E1}
+N 1180 180 1160 180 {lab=VSS}
+N 1160 180 1160 240 {lab=VSS}
+N 1220 210 1220 240 {lab=VSS}
+N 1420 150 1420 120 {lab=E1}
+N 1380 180 1360 180 {lab=VSS}
+N 1360 180 1360 240 {lab=VSS}
+N 1420 210 1420 240 {lab=VSS}
+N 20 120 1420 120 {lab=E1}
+N -80 120 20 120 {lab=E1}
+N -40 240 1420 240 {lab=VSS}
+N 20 330 20 300 {lab=E1}
+N -20 360 -40 360 {lab=VSS}
+N -40 360 -40 420 {lab=VSS}
+N 20 390 20 420 {lab=VSS}
+N 220 330 220 300 {lab=E1}
+N 180 360 160 360 {lab=VSS}
+N 160 360 160 420 {lab=VSS}
+N 220 390 220 420 {lab=VSS}
+N 420 330 420 300 {lab=E1}
+N 380 360 360 360 {lab=VSS}
+N 360 360 360 420 {lab=VSS}
+N 420 390 420 420 {lab=VSS}
+N 620 330 620 300 {lab=E1}
+N 580 360 560 360 {lab=VSS}
+N 560 360 560 420 {lab=VSS}
+N 620 390 620 420 {lab=VSS}
+N 820 330 820 300 {lab=E1}
+N 780 360 760 360 {lab=VSS}
+N 760 360 760 420 {lab=VSS}
+N 820 390 820 420 {lab=VSS}
+N 1020 330 1020 300 {lab=E1}
+N 980 360 960 360 {lab=VSS}
+N 960 360 960 420 {lab=VSS}
+N 1020 390 1020 420 {lab=VSS}
+N 1220 330 1220 300 {lab=E1}
+N 1180 360 1160 360 {lab=VSS}
+N 1160 360 1160 420 {lab=VSS}
+N 1220 390 1220 420 {lab=VSS}
+N 1420 330 1420 300 {lab=E1}
+N 1380 360 1360 360 {lab=VSS}
+N 1360 360 1360 420 {lab=VSS}
+N 1420 390 1420 420 {lab=VSS}
+N 20 300 1420 300 {lab=E1}
+N -80 300 20 300 {lab=E1}
+N -40 420 1420 420 {lab=VSS}
+N -80 -60 -80 300 {lab=E1}
+N -200 -60 -80 -60 {lab=E1}
+N 20 610 20 580 {lab=E8}
+N -20 640 -40 640 {lab=VSS}
+N -40 640 -40 700 {lab=VSS}
+N 20 670 20 700 {lab=VSS}
+N 220 610 220 580 {lab=E8}
+N 180 640 160 640 {lab=VSS}
+N 160 640 160 700 {lab=VSS}
+N 220 670 220 700 {lab=VSS}
+N 420 610 420 580 {lab=E8}
+N 380 640 360 640 {lab=VSS}
+N 360 640 360 700 {lab=VSS}
+N 420 670 420 700 {lab=VSS}
+N 620 610 620 580 {lab=E8}
+N 580 640 560 640 {lab=VSS}
+N 560 640 560 700 {lab=VSS}
+N 620 670 620 700 {lab=VSS}
+N 820 610 820 580 {lab=E8}
+N 780 640 760 640 {lab=VSS}
+N 760 640 760 700 {lab=VSS}
+N 820 670 820 700 {lab=VSS}
+N 1020 610 1020 580 {lab=E8}
+N 980 640 960 640 {lab=VSS}
+N 960 640 960 700 {lab=VSS}
+N 1020 670 1020 700 {lab=VSS}
+N 1220 610 1220 580 {lab=E8}
+N 1180 640 1160 640 {lab=VSS}
+N 1160 640 1160 700 {lab=VSS}
+N 1220 670 1220 700 {lab=VSS}
+N 1420 610 1420 580 {lab=E8}
+N 1380 640 1360 640 {lab=VSS}
+N 1360 640 1360 700 {lab=VSS}
+N 1420 670 1420 700 {lab=VSS}
+N 20 580 1420 580 {lab=E8}
+N -80 580 20 580 {lab=E8}
+N -40 700 1420 700 {lab=VSS}
+N 20 790 20 760 {lab=E8}
+N -20 820 -40 820 {lab=VSS}
+N -40 820 -40 880 {lab=VSS}
+N 20 850 20 880 {lab=VSS}
+N 220 790 220 760 {lab=E8}
+N 180 820 160 820 {lab=VSS}
+N 160 820 160 880 {lab=VSS}
+N 220 850 220 880 {lab=VSS}
+N 420 790 420 760 {lab=E8}
+N 380 820 360 820 {lab=VSS}
+N 360 820 360 880 {lab=VSS}
+N 420 850 420 880 {lab=VSS}
+N 620 790 620 760 {lab=E8}
+N 580 820 560 820 {lab=VSS}
+N 560 820 560 880 {lab=VSS}
+N 620 850 620 880 {lab=VSS}
+N 820 790 820 760 {lab=E8}
+N 780 820 760 820 {lab=VSS}
+N 760 820 760 880 {lab=VSS}
+N 820 850 820 880 {lab=VSS}
+N 1020 790 1020 760 {lab=E8}
+N 980 820 960 820 {lab=VSS}
+N 960 820 960 880 {lab=VSS}
+N 1020 850 1020 880 {lab=VSS}
+N 1220 790 1220 760 {lab=E8}
+N 1180 820 1160 820 {lab=VSS}
+N 1160 820 1160 880 {lab=VSS}
+N 1220 850 1220 880 {lab=VSS}
+N 1420 790 1420 760 {lab=E8}
+N 1380 820 1360 820 {lab=VSS}
+N 1360 820 1360 880 {lab=VSS}
+N 1420 850 1420 880 {lab=VSS}
+N 20 760 1420 760 {lab=E8}
+N -80 760 20 760 {lab=E8}
+N -40 880 1420 880 {lab=VSS}
+N 20 970 20 940 {lab=E8}
+N -20 1000 -40 1000 {lab=VSS}
+N -40 1000 -40 1060 {lab=VSS}
+N 20 1030 20 1060 {lab=VSS}
+N 220 970 220 940 {lab=E8}
+N 180 1000 160 1000 {lab=VSS}
+N 160 1000 160 1060 {lab=VSS}
+N 220 1030 220 1060 {lab=VSS}
+N 420 970 420 940 {lab=E8}
+N 380 1000 360 1000 {lab=VSS}
+N 360 1000 360 1060 {lab=VSS}
+N 420 1030 420 1060 {lab=VSS}
+N 620 970 620 940 {lab=E8}
+N 580 1000 560 1000 {lab=VSS}
+N 560 1000 560 1060 {lab=VSS}
+N 620 1030 620 1060 {lab=VSS}
+N 820 970 820 940 {lab=E8}
+N 780 1000 760 1000 {lab=VSS}
+N 760 1000 760 1060 {lab=VSS}
+N 820 1030 820 1060 {lab=VSS}
+N 1020 970 1020 940 {lab=E8}
+N 980 1000 960 1000 {lab=VSS}
+N 960 1000 960 1060 {lab=VSS}
+N 1020 1030 1020 1060 {lab=VSS}
+N 1220 970 1220 940 {lab=E8}
+N 1180 1000 1160 1000 {lab=VSS}
+N 1160 1000 1160 1060 {lab=VSS}
+N 1220 1030 1220 1060 {lab=VSS}
+N 1420 970 1420 940 {lab=E8}
+N 1380 1000 1360 1000 {lab=VSS}
+N 1360 1000 1360 1060 {lab=VSS}
+N 1420 1030 1420 1060 {lab=VSS}
+N 20 940 1420 940 {lab=E8}
+N -80 940 20 940 {lab=E8}
+N -40 1060 1420 1060 {lab=VSS}
+N -80 580 -80 940 {lab=E8}
+N -200 580 -80 580 {lab=E8}
+C {lab_pin.sym} 1420 60 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 240 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 420 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 700 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 880 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1060 0 1 {name=l6 sig_type=std_logic lab=VSS}
+T {Substrate PNP pair, 24 units to E1 and 24 to E8} -200 -560 0 0 0.5 0.5 {}
+T {Common centroid, 6 rows of 8 in a dummy ring, A is QA (E1) and B is QB (E8)} -200 -490 0 0 0.25 0.25 {}
+T {A B A B B A B A} -200 -462 0 0 0.25 0.25 {}
+T {B A B A A B A B} -200 -434 0 0 0.25 0.25 {}
+T {A B A B B A B A} -200 -406 0 0 0.25 0.25 {}
+T {A B A B B A B A} -200 -378 0 0 0.25 0.25 {}
+T {B A B A A B A B} -200 -350 0 0 0.25 0.25 {}
+T {A B A B B A B A} -200 -322 0 0 0.25 0.25 {}
+T {24 units a side, 0.42 and 3.3 uA a unit, keep high injection (IKF) small.} -200 -294 0 0 0.25 0.25 {}
+T {QA1 to QA24, emitters on E1} -200 -130 0 0 0.3 0.3 {}
+T {QB1 to QB24, emitters on E8} -200 510 0 0 0.3 0.3 {}

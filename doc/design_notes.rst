@@ -452,6 +452,33 @@ Readings that wander at ss (attempts 1 and 2)
    1e-4 left the time points unchanged, and KLU in place of the default solver was 17% faster in
    hold but slower once the channel ran, so neither was kept.
 
+Noise (attempts 1 and 2)
+   The model reads 0.048 K rms from 10 Hz to 10 kHz at tt on the extracted core, against 0.04 K.
+   The preamplifier's part is 0.042 K, the front end's 0.018 K and the filter's 0.015 K
+   (``signoff sim`` of ``model`` at tt). The preamplifier's output noise falls as 1/f up to about
+   1 MHz and is 340 nV/rtHz at 105 kHz, 3.5 times its white floor, so the demodulator folds flicker
+   noise down. Changing one group of the OTA's devices at a time in the noise run on the schematic
+   gave:
+
+   ====================================================  ===============  ===========
+   change                                                preamplifier     total
+   ====================================================  ===============  ===========
+   none (schematic)                                      0.040 K          0.046 K
+   first-stage loads MNLDP, MNLDN 24/2 (four times)      0.024 K          0.034 K
+   the same loads 48/4 (sixteen times)                   0.017 K          0.029 K
+   input pair 180/3 (four times)                         0.059 K          0.064 K
+   second stage MN2 144/1.5 (four times)                 0.040 K          0.046 K
+   ====================================================  ===============  ===========
+
+   The loads' flicker noise sets the row, and a larger pair only lowers its gm. For the second
+   attempt the loads were drawn at 24/2 with the CMFB's diodes at 16/2, which passed DRC and LVS and
+   gave 0.034 K on the extracted core. The loads' gates sit on the CMFB amplifier's output, though,
+   and four times their area moved its pole down. The common-mode margin fell from 62.5 to 40.8 deg
+   at tt and from 59.1 to 36.2 deg at ff_hot. With the loads at 18/1.5 and the diodes as they were
+   (an estimated 0.037 K) it was 47.0 deg at tt and 43.1 deg at ff_hot, against 45 deg
+   (``loop_preamp``, extracted core). The core is back at 12/1. Meeting both rows needs a CMFB
+   whose output drives larger load gates, with its own compensation, and that is not built.
+
 Time before the bias pulse at fast corners (attempt 1)
    ``drivers_pulse_settle`` asks for 25 ns from the plate short closing to the R_b pulse, so that the
    outputs have reached the middle of their swing. The RC delays of the drivers go with the
@@ -570,6 +597,106 @@ load. At each edge it reads the gap between a phase opening and the plate short 
 between the short opening and the new phase closing, the time from the short closing to the R_b
 pulse, and the time from the pulse's end to the short opening, each the worst from -40 to 125 C.
 The figures at the crossings are in the table above, and at the locked corners in the README.
+
+Model of errors and noise
+-------------------------
+
+The model in ``model/`` computes the output and its noise from parameters that block runs give it at
+the corner, and the ``model`` bench (``benches/channel_model.py``) compares it with one whole-channel
+run at 27 C. The output is
+
+   V_out = dVBE_open G_pre G_filter
+
+   G_pre = (Cin/Cfb) (1 + 1/(A beta))^-1 (1 + x/2)
+
+   G_filter = p (R2/(R1 + R4)) (1 + 1/(A beta)_f)^-1 n
+
+and each factor has its own block run:
+
+============================  ======================  ==============================================
+factor                        name in the model       block run
+============================  ======================  ==============================================
+dVBE_open                     ``dvbe_open_v``         front end with its force and sense lines, op
+Cin/Cfb                       ``capacitor_ratio``     preamplifier chopped gain without the pulses,
+                                                      over its loop factor
+(1 + 1/(A beta))^-1           ``preamp_loop``         ``loop_preamp`` at 100 Hz with the chopped level
+1 + x/2                       ``pulse_factor``        preamplifier chopped gain with over without
+                                                      the bias pulses
+p, R_on against R1 + R4       ``pass_factor``         deadband switch's drop in the chopped run
+R2/(R1 + R4) with R_on        ``filter_resistor_ratio``  filter's static gain over its loop factor
+(1 + 1/(A beta)_f)^-1         ``filter_loop``         ``loop_filter`` at 100 Hz
+n, the input network          ``input_network``       widths of the deadband, R1 and R4 from the
+                                                      filter's op, b from the chopped run
+============================  ======================  ==============================================
+
+The preamplifier's chopped run drives the core and its drivers from sources with the one-shot's
+width and delay, with the real filter as its load, and averages the output over each pass window.
+The filter's input network is a T with its capacitor between R1 (with the switches) and R4, so over
+a half period the charge through R1 while passing, (v - V_T) (t_pass/R1)(1 + b), equals what R4
+takes, V_T t_half/R4. The deadband share b is the charge that R1 carries in the deadband against
+what it carries while passing, and n is V_T/v over R4/(R1 + R4). The chopper's charge, 2 C_in f_chop
+dVBE from each emitter, pulls the sense lines' average down by 2 C_in f_chop (r_1 + r_8), but the
+lines recover within a few r C, long before Cin takes its charge, so the model carries that loading
+only in the average that a meter on the sense lines would read.
+
+The noise at the output is
+
+   S_out(f) = |h(f)|^2 [ (G_pre G_filter)^2 sum |w_n/w_0|^2 S_fe(|f - n f_chop|)
+              + G_filter^2 sum |m_n/w_0|^2 S_pre(|f - n f_chop|) ] + S_filter(f)
+
+where w_n are the lines of the pass window w(t) and m_n those of the demodulating waveform
+c(t) w(t), both in closed form in ``model/window.py``, h(f) is the filter's response over its DC
+gain, and each S is the block's ``.noise`` spectrum from 0.1 Hz to 1 GHz. The window repeats every
+half period, so its lines sit at multiples of 210 kHz and its odd lines only carry the difference of
+the two widths. The front end's noise passes with the signal at baseband, the preamplifier's is
+demodulated (its flicker noise moves to the odd multiples of 105 kHz and their noise folds down),
+and the filter's own arrives at baseband. ``noise_k_rms`` is the rms from 10 Hz to 10 kHz, times
+T/V_out. ngspice has no periodic noise analysis, so this is an estimate from ``.noise`` with the
+model's folding.
+
+The converter's residue takes the supply's lines at multiples of 2.1 MHz through the supply's path
+to the preamplifier's output (``.ac`` of the core), multiplies them by m(t) and passes them through
+h(f). With equal widths they land on odd multiples of 105 kHz and leave no DC. ``make model_records``
+writes the residue against the converter's phase and the width difference, the noise spectrum and
+the output from -40 to 125 C in 5 K steps to ``doc/records``.
+
+Chopper loading taken as a gain factor
+   The first model put the chopper's loading into the signal and read 0.35 K above the transistor
+   channel at tt. Its front end then agreed with the sense lines' average, but the preamplifier
+   seemed 0.1% weak. The sense lines sampled 2 ns before each phase edge read the open delta-VBE
+   within 1 uV, so the loading now enters only the average (see above).
+
+Preamplifier read at the end of the half period
+   With the end samples the model's filter gain was 0.18% above the channel's. A whole-channel run
+   with the filter's nodes saved showed the preamplifier's output sagging through each pass window
+   with the T network's current, so its average over the window was 0.076% under its end. The
+   block run first had a copy of the filter's input network with a demodulator that never swapped,
+   whose current has another shape. It now has the real filter as its load and averages over the
+   pass windows, and the channel's split reads the same way.
+
+Charge in the deadband
+   The blanking alone, with the T network's share, left the model's filter gain 0.14% above the
+   channel's. When the demodulator swaps in the deadband, the preamplifier's side of it still holds
+   the other phase's sign and discharges into the T node through R1, and the switches inject their
+   own charge. The node capacitances (117 fF ahead of the demodulator and 131 fF behind it, from an
+   ``.ac`` of the core and filter with the deadband switch open) account for a share b of -0.0019,
+   and the switches' own charge makes up the rest. The model takes b from the chopped run.
+
+Filter still settling in the chopped run
+   With b from a 45 us chopped run the model read 0.128 K below the channel at tt and 0.199 K below
+   it at ss, and its filter gain was 0.07 to 0.11% short of the channel's split. The filter had not
+   settled by then, so its internal node, and with it the T network's current, were not at their
+   final values, and b read -0.0078 at tt. At 88 us b reads -0.0065, close to the -0.0063 that the
+   whole channel's saved nodes give. The run is now 88 us long, and the runs with and without the
+   bias pulses go side by side. The model now reads 0.030 K from the channel at tt, 0.0003 K at
+   ss and 0.081 K at ff_hot, all at 27 C (``signoff sim`` of ``model`` at each corner, extracted
+   core).
+
+Scatter in delta-VBE over temperature
+   The first output curve from -40 to 125 C had 0.015 K of scatter from one 5 K step to the next.
+   The front end's operating point at the default tolerances left a few microvolts in delta-VBE,
+   and it was printed with six digits of volts. The front end's deck now solves to a reltol of 1e-6
+   and prints microvolts, and the steps of delta-VBE agree within 0.6 uV.
 
 Benches
 -------

@@ -98,8 +98,9 @@ preamplifier core extracted in the whole channel (see Results in the README).
      - The PNPs' own 1/f noise is not chopped.
      - medium
      - The front end's noise share includes its 1/f noise and is lowered by the arrays of R1.
-     - ``noise`` (needs the model, not built yet)
-     - not built yet
+     - ``noise`` (the model's front-end part)
+     - the front end's part is 0.018 K rms at tt (model); the row is missed by the preamplifier's
+       part, see R15
    * - S1
      - A one-CLK gap blanks 576 ns in every 4.762 us. The notches leave about 0.7 K of 210 kHz ripple
        on the output after the filter, which the averaged step row does not see.
@@ -156,16 +157,20 @@ preamplifier core extracted in the whole channel (see Results in the README).
      - high
      - The window repeats every half period, every gain factor of the circuit is in the model, and
        their product is checked against a split of the transistor channel.
-     - ``model_agreement``
-     - not built yet
+     - ``model_agreement`` (the ``model`` bench at every corner), its ``split_*`` figures, and the
+       window's tests in tests/test_model_spectra.py
+     - met, 0.030 K at tt, 0.0003 K at ss and 0.081 K at ff_hot at 27 C (``signoff sim`` of
+       ``model``, extracted core); each stage of the split agrees within 0.04%
    * - R15
      - Folding the front end's and the filter's noise from odd multiples of 105 kHz hides their
        flicker noise, about nine times less rms.
      - high
      - Only the preamplifier's noise is demodulated and folded. The front end's and the filter's pass
        at baseband, and tests inject flicker noise at each place.
-     - ``noise``
-     - not built yet
+     - ``noise``, and the tests in tests/test_model_spectra.py that inject flicker noise at the
+       front end (it comes out unchanged) and in the preamplifier (it folds to a flat floor)
+     - the model is built and its tests pass; the row reads 0.048 K at tt against 0.04 K, missed by
+       the preamplifier's own flicker noise at 105 kHz (0.042 K of it), attempt 1 in the design notes
    * - R16
      - Three planned faults could not be caught: a counter wrapping at 19 is the shipped divide by 20,
        a mirror of seven units is removed by the two-point fit, and filter loads at minimum length
@@ -173,9 +178,11 @@ preamplifier core extracted in the whole channel (see Results in the README).
      - medium
      - A counter wrapping at 18, a row on the pair bench's F8/F1 current ratio, and a noise slip
        that keeps the DC point.
-     - ``mirror_ratio`` and the fault ``mirror_seven_units``
-     - the mirror fault is caught (ratio 7.92 to 8.08 held, and the planted mirror fails it); the
-       logic and noise faults are not built yet
+     - the faults ``mirror_seven_units`` (``mirror_ratio``), ``timing_wraps_at_18``
+       (``logic_bench``) and the patch tests/faults/filter_loads_short.patch (``noise``)
+     - the mirror fault is caught, and the counter wrapping at 18 gives 313 failures in the logic
+       bench; the noise slip raises the model's noise, but its row is not met without it, so its
+       fault entry waits (see signoff/pending)
 
 Changes read before they were built
 -----------------------------------

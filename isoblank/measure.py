@@ -49,22 +49,32 @@ def parse_figures(text, names):
     return found
 
 
-def two_point_errors_k(outputs):
-    """Temperature errors after a straight line through the -40 and 125 C outputs.
-
-    outputs maps each temperature in C to the channel output in volts. The result maps 27 and
-    85 C to the temperature read through the fitted line less the true one, in kelvin.
-    """
-    for temp in FIT_TEMPS_C + CHECK_TEMPS_C:
+def fit_errors_k(outputs):
+    """Temperature errors at every temperature of outputs after a straight line through the -40 and
+    125 C outputs: the temperature read through the line less the true one, in kelvin."""
+    for temp, value in outputs.items():
+        if not math.isfinite(value):
+            raise ValueError(f"output at {temp:g} C is not finite")
+    for temp in FIT_TEMPS_C:
         if temp not in outputs:
             raise ValueError(f"no output at {temp:g} C")
-        if not math.isfinite(outputs[temp]):
-            raise ValueError(f"output at {temp:g} C is not finite")
     cold, hot = FIT_TEMPS_C
     slope = (outputs[hot] - outputs[cold]) / (hot - cold)
     if slope <= 0:
         raise ValueError("the output does not rise with temperature")
-    return {temp: cold + (outputs[temp] - outputs[cold]) / slope - temp for temp in CHECK_TEMPS_C}
+    return {temp: cold + (value - outputs[cold]) / slope - temp for temp, value in outputs.items()}
+
+
+def two_point_errors_k(outputs):
+    """Temperature errors at 27 and 85 C after a straight line through the -40 and 125 C outputs.
+
+    outputs maps each temperature in C to the channel output in volts.
+    """
+    for temp in CHECK_TEMPS_C:
+        if temp not in outputs:
+            raise ValueError(f"no output at {temp:g} C")
+    errors = fit_errors_k(outputs)
+    return {temp: errors[temp] for temp in CHECK_TEMPS_C}
 
 
 def worst_abs(values):

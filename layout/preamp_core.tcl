@@ -1,6 +1,6 @@
 # Preamplifier core of Isoblank, drawn from the kit's Magic device generators
 
-# Sizes as on tools/schematics/preamp_core.py (W is the total width). The script stops if
+# Sizes as on cells/preamp_core.sch (W is the total width). The script stops if
 # build/cells/preamp_core.spice disagrees, so a change there needs its one line here.
 #                 model            W      L      nf   model (second half)  W     L      nf
 set size(MPSRC)  {pfet_01v8        300    1.0    30}

@@ -279,3 +279,27 @@ def test_alternating_limit_refuses_garbled():
         measure.alternating_limit([0.30, 0.31, 0.28])
     with pytest.raises(ValueError):
         measure.alternating_limit([0.3, math.nan, 0.3])
+
+
+def test_fit_errors_at_every_temperature():
+    slope = measure.ptat_slope_volts_per_k()
+    straight = {t: slope * (t + 273.15) for t in (-40.0, 0.0, 27.0, 125.0)}
+    assert all(abs(e) < 1e-12 for e in measure.fit_errors_k(straight).values())
+    # a bow of 1 mV at 0 C reads as +1 mV over the slope there, and nothing at the fit points
+    bowed = dict(straight)
+    bowed[0.0] += 1e-3
+    errors = measure.fit_errors_k(bowed)
+    assert errors[0.0] == pytest.approx(1e-3 / slope, rel=1e-9)
+    assert errors[-40.0] == 0.0 and errors[125.0] == 0.0
+    bowed[0.0] -= 2e-3
+    assert measure.fit_errors_k(bowed)[0.0] == pytest.approx(-1e-3 / slope, rel=1e-9)
+
+
+def test_fit_errors_refuse_missing_or_garbled_outputs():
+    slope = measure.ptat_slope_volts_per_k()
+    with pytest.raises(ValueError):
+        measure.fit_errors_k({-40.0: slope * 233.15, 27.0: slope * 300.15})
+    with pytest.raises(ValueError):
+        measure.fit_errors_k({-40.0: slope * 233.15, 125.0: float("nan")})
+    with pytest.raises(ValueError):
+        measure.fit_errors_k({-40.0: slope * 398.15, 125.0: slope * 233.15})

@@ -1,0 +1,242 @@
+Isoblank datasheet
+==================
+
+Isoblank reads two remote substrate PNP arrays at a power switch's hot spot and gives a differential
+PTAT voltage of 8 (kT/q) ln 8, 1.434 mV/K or 430 mV at 27 C, on SKY130. It follows a 20 K step
+within 0.25 K in 100 us while a buck converter switches at 2.1 MHz beside it. The channel is a
+capacitively coupled chopper amplifier with a deadband. A 1:8 mirror biases the arrays over force
+lines, an input chopper reads delta-VBE over separate sense lines at 105 kHz (the converter clock
+divided by 20), a preamplifier amplifies it by 4 with capacitors, and an active-RC filter
+demodulates it. A deadband switch opens the filter's input for t_d after every chopping edge, so the
+preamplifier's settling never reaches the output. The output is untrimmed. A one-point trim and a
+digital output are not part of this release.
+
+Ports
+-----
+
+==========  =========  ======================================================================
+port        direction  function
+==========  =========  ======================================================================
+VDD, VSS    supply     1.62 to 1.98 V, 1.5 mW at 1.8 V and 27 C
+CLK         in         converter clock, 2.1 MHz; only its rising edges are used
+RST_N       in         reset, active low; it may be released as soon as VDD is final
+F1, F8      out        force lines, 10 and 80 uA into the two PNP arrays' emitters
+S1, S8      in         sense lines from the same emitters
+OUTP, OUTN  out        differential output, 8 (kT/q) ln 8, common mode VDD/2
+==========  =========  ======================================================================
+
+Timing
+------
+
+The chopping clock is CLK divided by 20, so each half chopping period holds ten converter periods,
+and interference from the converter that enters after the input chopper demodulates to odd
+multiples of 105 kHz, where the filter removes it. While RST_N is low, and for ten half periods
+(47.6 us) after it rises, the channel holds: both phases are on, the preamplifier's bias resistor is
+closed and the filter sees the preamplifier's quiet outputs. Hold ends on a phase edge.
+
+==================================  ===========================================================
+quantity                            value
+==================================  ===========================================================
+CLK                                 2.1 MHz (476.2 ns)
+chopping frequency                  105 kHz, ph1 and ph2 ten CLK each
+hold after RST_N rises              48.5 us
+deadband t_d after each phase edge  128 ns at tt, 96 to 168 ns over the corners and crossings
+output settled after power-up       within 0.02 K of its final value at 250 us at every corner
+==================================  ===========================================================
+
+The output should be read as its average over one chopping period (9.524 us), as a converter
+synchronous with the chopping clock would read it. Its ripple is a few hundred microvolts peak to
+peak at 105 and 210 kHz.
+
+Connecting the PNP arrays
+-------------------------
+
+The cell ``pnp_pair`` holds both arrays, 24 pnp_05v5_W3p40L3p40 units per side in common centroid,
+with bases and collectors on VSS. Place it at the hot spot and run four lines to it. F1 and F8 carry
+the bias current to the emitters E1 and E8, and S1 and S8 read the emitters back at the array. The
+sense lines carry no DC current, so the force lines' resistance drops out of the reading. The
+chopper draws about 13 nA from each sense line as it swings its input capacitors. That pulls the
+lines' average down by about 0.08%, but the lines recover within tens of nanoseconds, long before
+the capacitors take their charge, so the reading does not see it. The benches assume 50 Ohm and
+1 pF on each force line, 100 Ohm and 1 pF on each sense line, and 2 pF on each output.
+
+The two-point fit at -40 and 125 C removes the arrays' excess delta-VBE and the slope. What is left
+at 27 and 85 C is the bow of the arrays (about 0.1 K) and the electronics' drift.
+
+Electrical characteristics
+--------------------------
+
+Each figure gives the worst over the corner's own conditions. The corners are tt (1.8 V, 27 C),
+ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high resistors and capacitors) and ff_hot (ff,
+1.98 V, 125 C, low resistors and capacitors). The whole-channel rows run on the extracted
+preamplifier core and the schematics of the other blocks. The source column names the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 10 10 10 10 20
+
+   * - characteristic
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - source
+   * - error at 27 and 85 C after the two-point fit
+     - at most 0.5 K
+     - 0.054 K
+     - 0.067 K
+     - 0.067 K
+     - 0.067 K
+     - temperature bench, CI on 3b72f24
+   * - slope spread, 3 sigma of 30 seeds
+     - at most 1.0 %
+     - 0.60 %
+     -
+     -
+     -
+     - mismatch bench, CI on 3b72f24
+   * - preamplifier settling at the end of the deadband
+     - at most 3 mV
+     - 0.31 mV
+     - 0.22 mV
+     - 2.36 mV
+     - 1.91 mV
+     - deadband bench, CI on 3b72f24
+   * - output error 100 us after a 20 K step
+     - at most 0.25 K
+     - 0.001 K
+     - 0.017 K
+     - 0.034 K
+     - 0.004 K
+     - step bench, CI on 3b72f24
+   * - output noise, 10 Hz to 10 kHz
+     - at most 0.04 K rms
+     - 0.048 K (missed)
+     -
+     -
+     -
+     - model (``.noise`` of each block, folded), ``signoff sim`` of ``model`` at tt
+   * - output shift under 50 mV of 2.1 MHz supply ripple
+     - at most 0.1 K
+     - 0.048 K
+     -
+     -
+     -
+     - ripple bench, CI on 3b72f24
+   * - supply power
+     - at most 4.0 mW
+     - 1.53 mW
+     -
+     -
+     -
+     - power bench, CI on 3b72f24
+   * - gain against 8 (kT/q) ln 8, untrimmed
+     - -3 to 3 % at tt, -6 to 6 %
+     - +0.003 %
+     - -0.386 %
+     - -0.330 %
+     - +0.338 %
+     - function bench, CI on 3b72f24
+   * - preamplifier phase margin, worst state
+     - at least 60 deg
+     - 74.3 deg
+     - 77.7 deg
+     - 74.8 deg
+     - 71.3 deg
+     - loop_preamp, CI on 3b72f24
+   * - preamplifier common-mode phase margin
+     - at least 45 deg
+     - 62.5 deg
+     - 66.9 deg
+     - 66.0 deg
+     - 59.1 deg
+     - loop_preamp, CI on 3b72f24
+   * - filter phase margin
+     - at least 55 deg
+     - 68.8 deg
+     - 74.1 deg
+     - 71.6 deg
+     - 61.2 deg
+     - loop_filter, CI on 3b72f24
+   * - filter common-mode phase margin
+     - at least 45 deg
+     - 105.7 deg
+     - 121.8 deg
+     - 116.4 deg
+     - 92.0 deg
+     - loop_filter, CI on 3b72f24
+   * - bias start-up
+     - at most 20 us
+     - 1.45 us
+     - 2.17 us
+     - 2.53 us
+     - 1.06 us
+     - startup bench, CI on 3b72f24
+   * - model against transistors at 27 C
+     - at most 0.2 K
+     - 0.030 K
+     - 0.000 K
+     - 0.000 K
+     - 0.081 K
+     - model bench, ``signoff sim`` at 27 C
+   * - converter residue at the output, widths 5 ns apart
+     - none
+     - 0.9 mK
+     -
+     -
+     -
+     - model record at tt
+   * - timing logic: bench failures, unknowns after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     -
+     - Icarus, ``signoff run`` of the logic benches
+   * - timing logic: setup and hold slack, violations
+     - at least 0, 0, 0
+     - 9.98, 0.095 ns, 0
+     -
+     -
+     -
+     - OpenROAD flow and OpenSTA at the slow and fast Liberty, ``signoff run`` of the flow bench
+
+The preamplifier's closed-loop factor, the filter amplifier's factor at 1.62 V and 125 C with fast
+transistors, the switch drivers' time before the bias pulse at fast corners and the noise are
+open items of this release. The README and signoff/pending give their figures and reasons.
+
+Curves
+------
+
+.. figure:: datasheet_temperature.png
+
+   Output against temperature at each corner, and the error after the two-point fit at -40 and
+   125 C, from the temperature bench (extracted core). The line is the model's output every 5 K at
+   tt, from the front end at each temperature and the electronics' gain at four temperatures.
+
+.. figure:: datasheet_step.png
+
+   Output after a 3.6 mV (20 K) step at the sensor pins, at tt, and its error against a run with the
+   step in place from power-up, from the step bench (extracted core). The band is 0.25 K.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density from the model at tt. The front end's flicker noise passes with the signal,
+   the preamplifier's is folded from the odd multiples of 105 kHz, and the filter's arrives at
+   baseband. The band from 10 Hz to 10 kHz is shaded.
+
+.. figure:: datasheet_residue.png
+
+   Shift of the output that a 50 mV triangle of converter ripple leaves after demodulation, against
+   the converter's phase, for several differences between the deadband widths after ph1 and ph2,
+   from the model at tt. With equal widths the residue lands on odd multiples of 105 kHz and leaves
+   no DC.
+
+.. figure:: preamp_core_klayout.png
+
+   The drawn preamplifier core (``layout/preamp_core.tcl``), pictured by KLayout.
+
+The plots are written by ``tools/datasheet_plots.py`` (``make datasheet_plots``) from a signoff run
+of signoff/isoblank.toml and the model's records in ``doc/records``, which ``make model_records``
+writes.

@@ -25,6 +25,9 @@ enters after the input chopper demodulates to odd multiples of 105 kHz, where th
  CLK 2.1 MHz, RST_N --> timing logic (divide by 20, ph1/ph2, bias_pulse, hold)
 ```
 
+doc/datasheet.rst describes the channel for an integrator, with its curves. doc/design_notes.rst
+records each design failure with its cause and fix, and doc/design_review.rst the review of the plan.
+
 ## Results
 
 The tables come from the clean-clone run of `.ci/run` on commit 3b72f24, which ended green after
@@ -41,8 +44,6 @@ ff_hot (ff, 1.98 V, 125 C, low passives). A star marks a value that misses its l
 | deadband_settling | at most 3 mV | 0.3077 | 0.2192 | 2.359 | 1.912 |  | extracted core | met |
 | deadband_settling_stretch | at most 1 mV | 0.3077 | 0.2192 | 2.359 * | 1.912 * |  | extracted core | stretch missed |
 | step_settling | at most 0.25 K | 0.0013 | 0.0172 | 0.0339 | 0.0038 |  | extracted core | met |
-| noise | at most 0.04 K rms |  |  |  |  | | | pending, not built |
-| noise_stretch | at most 0.025 K rms |  |  |  |  | | | stretch, no value |
 | supply_ripple | at most 0.1 K | 0.04764 |  |  |  |  | extracted core | met |
 | power | at most 4 mW | 1.534 |  |  |  |  | extracted core | met |
 | function_typical | -3 to 3 % | 0.00272 |  |  |  |  | extracted core | met |
@@ -52,17 +53,32 @@ ff_hot (ff, 1.98 V, 125 C, low passives). A star marks a value that misses its l
 | filter_stability | at least 55 deg | 68.84 | 74.12 | 71.56 | 61.17 |  | extracted core | met |
 | filter_cm_stability | at least 45 deg | 105.7 | 121.8 | 116.4 | 92 |  | extracted core | met |
 | bias_startup | at most 20 us | 1.45 | 2.167 | 2.526 | 1.056 |  | extracted core | met |
-| model_agreement | at most 0.2 K |  |  |  |  | | | pending, not built |
-| logic_bench | at most 0 |  |  |  |  | | | pending, not built |
-| logic_reset | at most 0 |  |  |  |  | | | pending, not built |
-| flow_setup_slack | at least 0 ns |  |  |  |  | | | pending, not built |
-| flow_hold_slack | at least 0 ns |  |  |  |  | | | pending, not built |
-| flow_violations | at most 0 |  |  |  |  | | | pending, not built |
 | hold_after_reset | at least 40 us | 48.55 | 48.55 | 48.55 | 48.55 |  | extracted core | met |
 | settled_function | at most 0.02 K | 0 | 0.00028 | 0.00064 | 0.00035 |  | extracted core | met |
 | settled_temperature | at most 0.02 K | 0.00028 | 0.00068 | 0.00068 | 0.00035 |  | extracted core | met |
 | settled_ripple | at most 0.02 K | 0.00028 |  |  |  |  | extracted core | met |
 | settled_step | at most 0.02 K | 0.00014 | 0.00021 | 7e-05 | 0.00042 |  | extracted core | met |
+
+The model and the timing logic were built after that run, so their rows come from the runs named in
+the table below, on the same circuits (the preamplifier core extracted). The model's figures are
+from `signoff sim signoff/isoblank.toml model --corner CORNER --at temp=27`, and the logic's from
+`signoff run` of a configuration that holds only the `logic` and `flow` benches and their rows.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
+|---|---|---|---|---|---|---|---|
+| noise | at most 0.04 K rms | 0.0485 * |  |  |  | model | missed, pending (attempt 2) |
+| noise_stretch | at most 0.025 K rms | 0.0485 * |  |  |  | model | stretch missed |
+| model_agreement | at most 0.2 K | 0.0299 | 0.0003 | 0.0003 | 0.0807 | model against the whole channel | met |
+| logic_bench | at most 0 | 0 |  |  |  | Icarus | met |
+| logic_reset | at most 0 | 0 |  |  |  | Icarus | met |
+| flow_setup_slack | at least 0 ns | 9.98 |  |  |  | OpenROAD flow, OpenSTA | met |
+| flow_hold_slack | at least 0 ns | 0.0948 |  |  |  | OpenROAD flow, OpenSTA | met |
+| flow_violations | at most 0 | 0 |  |  |  | OpenROAD flow | met |
+
+At 27 C the ss_cold and ss_hot corners are the same run. The worst setup slack is on the 10 ns
+bound from RST_N to the synchroniser, and the clocked paths keep at least 378 ns. The worst hold
+slack is a removal check at the fast corner. The model's split of the noise at tt is 0.018 K from
+the front end, 0.042 K from the preamplifier and 0.015 K from the filter.
 
 The temperature bench prints the part of the error after the fit that the PNP pair leaves (from
 delta-VBE at the sense lines) and the part that the electronics leave (from the output over
@@ -169,9 +185,10 @@ starts from the midpoint of the chopped swing.
 | timing | rtl/timing.sv | modulo-20 counter, registered ph1, ph2, bias_pulse and hold |
 | isoblank | spice/isoblank.spice | the top level; the timing logic runs as its RTL in ngspice's d_cosim with Icarus, between bridges with 0.5 ns edges (spice/timing_bridge.spice) |
 
-The leaf cells are xschem schematics, written by the scripts in tools/schematics/ from their device
-tables. Every device carries the reason for its size beside it. The drivers stay schematic beside
-the drawn core, so their outputs carry a 30 fF estimated wire load each.
+The leaf cells are xschem schematics and are the sources, edited in xschem. Each sheet is placed by
+function with the signal from left to right, and every device carries the reason for its size beside
+it. `make netlist` writes their netlists to build/cells. The drivers stay schematic beside the drawn
+core, so their outputs carry a 30 fF estimated wire load each.
 
 ## Layout
 
@@ -209,8 +226,35 @@ fit, the pair's part (from delta-VBE at the sense lines) and the electronics' pa
 over delta-VBE), each after the same fit. The step bench runs the channel twice, once with the 3.6
 mV step at 170 us and once with it from power-up, and takes the worst instantaneous difference over
 one chopping period from 100 us after the step. ngspice has no periodic noise analysis and its
-devices are silent in transient, so the noise row will be an estimate from .noise with the model's
+devices are silent in transient, so the noise row is an estimate from .noise with the model's
 folding.
+
+The model of errors and noise is Python in model/, and the `model` bench (benches/channel_model.py)
+feeds it at each corner. It runs the blocks that give its parameters (the front end's operating
+point and noise, the preamplifier's chopped gain with and without the bias pulses and with the real
+filter as its load, its noise and its supply path, the filter's static gain, response and noise, the
+deadband widths and both loop benches) and one whole-channel run at 27 C. It prints every gain factor
+of the channel, their product against a split of the transistor channel at the sense lines, the
+preamplifier's output and the output, the noise of each part, the converter residue, `noise_k_rms`
+(10 Hz to 10 kHz, at tt) and `agreement_k` (model against transistors on the output at 27 C). The
+design notes give its equations. Records too long for CI are `make model_records`: the output every
+5 K from -40 to 125 C, the noise spectrum and the converter residue against the converter's phase
+and the deadband widths, written to doc/records. `make datasheet_plots` draws the datasheet's plots
+from the last signoff run and those records. It needs matplotlib, which CI does not install because
+it does not plot.
+
+The timing logic has two Icarus benches, run by benches/logic.py. benches/logic/timing_bench.sv
+compares the outputs with a reference of the sequence a quarter CLK after every rising edge, and
+times ph1, ph2, bias_pulse and hold from their own edges. It expects a chopping period of 20 CLK, ten
+CLK for each phase, one CLK of bias_pulse from each phase edge, and the end of hold on a phase edge
+101 to 102 CLK after RST_N rises. Ten resets fall at seeded random instants, in hold and in the
+chopping, on a rising edge and between edges, and three of them are short. benches/logic/timing_reset.sv
+starts with RST_N low from time 0 and looks for X or Z on every output 1 ns after every clock edge,
+through five resets. benches/flow.py takes the logic through the kit's stock OpenROAD flow on
+sky130hd (flow/config.mk and flow/constraint.sdc), with the slow and the fast Liberty in the flow.
+It then times the routed netlist with its extracted parasitics in OpenSTA at ss_100C_1v60 and
+ff_n40C_1v95, each alone, with a 5% derate, and counts the routing's DRC and antenna violations.
+`make logic` and `make flow` run them outside signoff.
 
 signoff/blocks.toml holds the block benches, on schematics. Each gain factor of the channel has a
 bench that computes it at -40, 27, 85 and 125 C inside each corner and a row of 0.05 K on the error
@@ -227,9 +271,14 @@ shortest bench of each block at five crossings of supply, process and passives t
 corners leave out, from benches/crossings.toml, which CI does not run. The design notes record its
 results under Crossed corners.
 
-Two planted faults check that the benches catch a designer's slip: a front-end mirror with seven
+Three planted faults check that the benches catch a designer's slip: a front-end mirror with seven
 units on F8 (caught by the pair bench's current-ratio row, which the two-point fit would otherwise
-hide) and a Cin unit wired to the wrong plate in the layout (caught by LVS).
+hide), a Cin unit wired to the wrong plate in the layout (caught by LVS) and a timing counter that
+wraps at 18 and divides by 19 (caught by the logic bench). A fourth, tests/faults/filter_loads_short.patch,
+draws the filter's first-stage loads and the devices that mirror them at L = 1 um with the same W/L.
+It keeps the DC point and the gain and raises the model's noise at tt from 0.048 to 0.065 K rms
+(the filter's part from 0.015 to 0.046 K), but the noise row misses without it, so its [[fault]]
+entry waits for that row (see Open items).
 
 ## Set-up
 
@@ -238,9 +287,9 @@ bash .ci/install
 make channel test
 ```
 
-The first command installs the packages that the benches and tests use (pytest),
-and checks that ngspice with its Icarus bridge, xschem, Icarus Verilog, the SKY130 kit in $PDK_ROOT
-and `signoff` are on the machine. The second netlists the schematics, builds the RTL, runs the whole
+The first command installs the packages that the benches, the model and the tests use (pytest and
+numpy), and checks that ngspice with its Icarus bridge, xschem, Icarus Verilog, OpenROAD with its
+stock flow, Yosys, OpenSTA, the SKY130 kit in $PDK_ROOT and `signoff` are on the machine. The second netlists the schematics, builds the RTL, runs the whole
 channel at typical (it prints the output as `vout_mv` and the temperature it reads as `temp_read_c`),
 and runs the project's tests. `.ci/run` does both and then runs `signoff run` on every configuration
 in signoff/ and `make headroom`.
