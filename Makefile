@@ -52,7 +52,8 @@ doc/preamp_core_klayout.png: layout/plot_preamp_core.py build/layout/preamp_core
 
 # The README's results tables, from the last signoff runs in build/signoff
 results:
-	@$(PYTHON) tools/results_table.py signoff/isoblank.toml build/signoff/isoblank signoff/pending "extracted core"
+	@$(PYTHON) tools/results_table.py signoff/isoblank.toml build/signoff/isoblank signoff/pending "extracted core" \
+	  "model=model on the extracted core" logic=RTL "flow=routed netlist"
 	@echo
 	@$(PYTHON) tools/results_table.py signoff/blocks.toml build/signoff/blocks signoff/pending schematic
 	@echo

@@ -88,119 +88,119 @@ preamplifier core and the schematics of the other blocks. The source column name
      - 0.067 K
      - 0.067 K
      - 0.067 K
-     - temperature bench, CI on 3b72f24
+     - temperature bench, CI on 5c56903
    * - slope spread, 3 sigma of 30 seeds
      - at most 1.0 %
      - 0.60 %
      -
      -
      -
-     - mismatch bench, CI on 3b72f24
+     - mismatch bench, CI on 5c56903
    * - preamplifier settling at the end of the deadband
      - at most 3 mV
      - 0.31 mV
      - 0.22 mV
      - 2.36 mV
      - 1.91 mV
-     - deadband bench, CI on 3b72f24
+     - deadband bench, CI on 5c56903
    * - output error 100 us after a 20 K step
      - at most 0.25 K
      - 0.001 K
      - 0.017 K
      - 0.034 K
      - 0.004 K
-     - step bench, CI on 3b72f24
+     - step bench, CI on 5c56903
    * - output noise, 10 Hz to 10 kHz
      - at most 0.04 K rms
      - 0.048 K (missed)
      -
      -
      -
-     - model (``.noise`` of each block, folded), ``signoff sim`` of ``model`` at tt
+     - model (``.noise`` of each block, folded), CI on 5c56903
    * - output shift under 50 mV of 2.1 MHz supply ripple
      - at most 0.1 K
      - 0.048 K
      -
      -
      -
-     - ripple bench, CI on 3b72f24
+     - ripple bench, CI on 5c56903
    * - supply power
      - at most 4.0 mW
      - 1.53 mW
      -
      -
      -
-     - power bench, CI on 3b72f24
+     - power bench, CI on 5c56903
    * - gain against 8 (kT/q) ln 8, untrimmed
      - -3 to 3 % at tt, -6 to 6 %
      - +0.003 %
      - -0.386 %
      - -0.330 %
      - +0.338 %
-     - function bench, CI on 3b72f24
+     - function bench, CI on 5c56903
    * - preamplifier phase margin, worst state
      - at least 60 deg
      - 74.3 deg
      - 77.7 deg
      - 74.8 deg
      - 71.3 deg
-     - loop_preamp, CI on 3b72f24
+     - loop_preamp, CI on 5c56903
    * - preamplifier common-mode phase margin
      - at least 45 deg
      - 62.5 deg
      - 66.9 deg
      - 66.0 deg
      - 59.1 deg
-     - loop_preamp, CI on 3b72f24
+     - loop_preamp, CI on 5c56903
    * - filter phase margin
      - at least 55 deg
      - 68.8 deg
      - 74.1 deg
      - 71.6 deg
      - 61.2 deg
-     - loop_filter, CI on 3b72f24
+     - loop_filter, CI on 5c56903
    * - filter common-mode phase margin
      - at least 45 deg
      - 105.7 deg
      - 121.8 deg
      - 116.4 deg
      - 92.0 deg
-     - loop_filter, CI on 3b72f24
+     - loop_filter, CI on 5c56903
    * - bias start-up
      - at most 20 us
      - 1.45 us
      - 2.17 us
      - 2.53 us
      - 1.06 us
-     - startup bench, CI on 3b72f24
+     - startup bench, CI on 5c56903
    * - model against transistors at 27 C
      - at most 0.2 K
      - 0.030 K
      - 0.000 K
      - 0.000 K
      - 0.081 K
-     - model bench, ``signoff sim`` at 27 C
+     - model bench at 27 C, CI on 5c56903
    * - converter residue at the output, widths 5 ns apart
      - none
      - 0.9 mK
      -
      -
      -
-     - model record at tt
+     - model record at tt (``make model_records``)
    * - timing logic: bench failures, unknowns after reset
      - 0, 0
      - 0, 0
      -
      -
      -
-     - Icarus, ``signoff run`` of the logic benches
+     - Icarus, CI on 5c56903
    * - timing logic: setup and hold slack, violations
      - at least 0, 0, 0
      - 9.98, 0.095 ns, 0
      -
      -
      -
-     - OpenROAD flow and OpenSTA at the slow and fast Liberty, ``signoff run`` of the flow bench
+     - OpenROAD flow and OpenSTA at the slow and fast Liberty, CI on 5c56903
 
 The preamplifier's closed-loop factor, the filter amplifier's factor at 1.62 V and 125 C with fast
 transistors, the switch drivers' time before the bias pulse at fast corners and the noise are

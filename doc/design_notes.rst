@@ -477,7 +477,9 @@ Noise (attempts 1 and 2)
    at tt and from 59.1 to 36.2 deg at ff_hot. With the loads at 18/1.5 and the diodes as they were
    (an estimated 0.037 K) it was 47.0 deg at tt and 43.1 deg at ff_hot, against 45 deg
    (``loop_preamp``, extracted core). The core is back at 12/1. Meeting both rows needs a CMFB
-   whose output drives larger load gates, with its own compensation, and that is not built.
+   whose output drives larger load gates, with its own compensation, or a load split into a large
+   part biased from its own diode and a small part under the CMFB. Either changes the OTA's
+   topology, and neither is built.
 
 Time before the bias pulse at fast corners (attempt 1)
    ``drivers_pulse_settle`` asks for 25 ns from the plate short closing to the R_b pulse, so that the
@@ -776,6 +778,9 @@ Bench time-outs in CI
    It is not near the 30 minutes that the specification aims CI at. The whole channel has 30 runs of 250 to
    280 us, each about 12 minutes on a core of its own, and the temperature bench repeats its four
    runs at ss_cold and ss_hot because both corners sweep the same temperatures.
+   The model bench adds five runs (tt for the noise, and 27 C at each corner for the agreement), each
+   a whole-channel run at a 20 ns step beside its block runs, about 9 minutes on free cores and 8 to
+   15 minutes in CI. The clean-clone run on 5c56903 ended green in 6367 s.
 
 Chopped sequence lost in the solver's scatter
    The preamplifier gain bench's post script failed at tt in one blocks run and at ff_hot in
@@ -798,3 +803,13 @@ Results table that passed a missing corner
    with no figure. A corner that the row runs at but that has no value is now shown as a miss, the
    corners come from each configuration, and a statistic sits under its corner. Each case has a
    test in tests/test_results_table.py.
+
+Results table that could not read a row under conditions
+   ``model_agreement`` runs at 27 C at each corner, and signoff writes its values under "tt temp=27"
+   and the like. tools/results_table.py took that whole text as a corner, so the first table of the
+   clean-clone run on 5c56903 showed the row with no value at the four corners and as missed,
+   where signoff had it met. The table now takes the corner from the first word and shows the worst
+   of several conditions at a corner. It also labels the model's, the logic's and the flow's rows by
+   what they ran on, instead of "extracted core". Each case has a test in
+   tests/test_results_table.py.
+

@@ -159,8 +159,8 @@ preamplifier core extracted in the whole channel (see Results in the README).
        their product is checked against a split of the transistor channel.
      - ``model_agreement`` (the ``model`` bench at every corner), its ``split_*`` figures, and the
        window's tests in tests/test_model_spectra.py
-     - met, 0.030 K at tt, 0.0003 K at ss and 0.081 K at ff_hot at 27 C (``signoff sim`` of
-       ``model``, extracted core); each stage of the split agrees within 0.04%
+     - met, 0.030 K at tt, 0.0003 K at ss and 0.081 K at ff_hot at 27 C (clean-clone CI on
+       5c56903, extracted core); each stage of the split agrees within 0.04%
    * - R15
      - Folding the front end's and the filter's noise from odd multiples of 105 kHz hides their
        flicker noise, about nine times less rms.
@@ -170,7 +170,8 @@ preamplifier core extracted in the whole channel (see Results in the README).
      - ``noise``, and the tests in tests/test_model_spectra.py that inject flicker noise at the
        front end (it comes out unchanged) and in the preamplifier (it folds to a flat floor)
      - the model is built and its tests pass; the row reads 0.048 K at tt against 0.04 K, missed by
-       the preamplifier's own flicker noise at 105 kHz (0.042 K of it), attempt 1 in the design notes
+       the preamplifier's own flicker noise at 105 kHz (0.042 K of it), attempts 1 and 2 in the design
+       notes
    * - R16
      - Three planned faults could not be caught: a counter wrapping at 19 is the shipped divide by 20,
        a mirror of seven units is removed by the two-point fit, and filter loads at minimum length

@@ -138,3 +138,38 @@ def test_a_statistic_over_samples_sits_in_its_corner():
     assert spread[1] == "at most 0.003333 mV/K, sigma/mean"
     assert spread[2:6] == ["0.001997", "", "", ""]
     assert spread[-1] == "met |"
+
+
+def test_a_row_under_conditions_takes_each_corner_from_its_where():
+    agreement = core_table(set())["agreement"]
+    assert agreement[2:6] == ["0.0299", "0.25 *", "", "0.0807"]
+    assert agreement[-1] == "missed |"
+
+
+def test_several_conditions_at_a_corner_give_their_worst_in_either_order():
+    swing = core_table(set())["swing"]
+    # tt lists its worse value last and ss_cold lists it first
+    assert swing[2:6] == ["398.2 *", "401.5", "", "450"]
+    assert swing[-1] == "missed |"
+
+
+def test_a_where_with_no_corner_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nfit,,0.01,K,extracted\n")
+    with pytest.raises(ValueError):
+        results_table.read_values(path)
+
+
+def test_a_bench_can_carry_its_own_netlist_label():
+    config = results_table.read_config("tests/cases/results/core.toml", ROOT)
+    found = results_table.read_values(CASES / "core_values.csv")
+    rows = rows_of(results_table.table(config, found, set(), "extracted", ["tt", "ss_cold", "ff_hot"],
+                                       {"model": "model"}))
+    assert rows["agreement"][-2] == "model"
+    assert rows["margin"][-2] == "extracted"
+
+
+def test_a_label_without_its_bench_is_refused():
+    with pytest.raises(SystemExit):
+        results_table.main(["results_table.py", "signoff/isoblank.toml", "build", "signoff/pending",
+                            "schematic", "model"])

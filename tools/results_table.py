@@ -1,7 +1,8 @@
 """Markdown table of a signoff run's rows, one column per corner, for the README.
 
 Each row's values come from the run's spec/values.csv, its limit from the configuration and the
-files it includes, and its status from that and signoff/pending. A row with no value is listed only
+files it includes, and its status from that and signoff/pending. A corner with several conditions
+shows the worst of them. A row with no value is listed only
 where signoff/pending holds it, and a row that has values at some of its corners but not at others
 misses at those others.
 """
@@ -36,7 +37,10 @@ def read_corners(path, root="."):
 
 
 def read_values(path):
-    """{row: {corner: value}} from a values.csv. A value that is not a finite number fails."""
+    """{row: {corner: [values]}} from a values.csv. A value that is not a finite number fails.
+
+    A row with conditions at each corner, such as "tt temp=27", has one value for each condition.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"missing {path}")
@@ -53,8 +57,10 @@ def read_values(path):
             if not math.isfinite(value):
                 raise ValueError(f"{path}: {line['row']} at {line['where']} is not finite")
             # a statistic over samples is written as "tt, sigma/mean of 30 samples"
-            corner = line["where"].split(",")[0].strip()
-            values.setdefault(line["row"], {})[corner] = value
+            where = line["where"].split(",")[0].split()
+            if not where:
+                raise ValueError(f"{path}: {line['row']} has no corner")
+            values.setdefault(line["row"], {}).setdefault(where[0], []).append(value)
     return values
 
 
@@ -101,13 +107,19 @@ def cell(spec, value):
     return f"{text} *" if misses(spec, value) else text
 
 
-def table(config, values, pending, label, corners=LOCKED_CORNERS):
+def row_label(spec, label, labels):
+    """The netlist column: the label of the row's bench where one is given, else the run's."""
+    return labels.get(spec["figure"].split(".")[0], label)
+
+
+def table(config, values, pending, label, corners=LOCKED_CORNERS, labels=None):
     lines = ["| row | limit | " + " | ".join(LOCKED_CORNERS) + " | other corners | netlist | status |",
              "|---" * (len(LOCKED_CORNERS) + 5) + "|"]
     blank = " | ".join("" for _ in LOCKED_CORNERS)
+    labels = labels or {}
     for spec in config:
         name = spec["name"]
-        found = values.get(name, {})
+        found = {c: worst(spec, vs) for c, vs in values.get(name, {}).items()}
         if not found:
             if spec.get("stretch"):
                 status = "stretch, no value"
@@ -137,19 +149,20 @@ def table(config, values, pending, label, corners=LOCKED_CORNERS):
         else:
             status = "missed"
         lines.append(f"| {name} | {limit_text(spec)} | " + " | ".join(columns)
-                     + f" | {other} | {label} | {status} |")
+                     + f" | {other} | {row_label(spec, label, labels)} | {status} |")
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) != 5:
-        raise SystemExit("usage: results_table.py CONFIG.toml RUN_FOLDER PENDING LABEL")
-    config_path, folder, pending_path, label = argv[1:]
+    if len(argv) < 5 or not all("=" in extra for extra in argv[5:]):
+        raise SystemExit("usage: results_table.py CONFIG.toml RUN_FOLDER PENDING LABEL [BENCH=LABEL ...]")
+    config_path, folder, pending_path, label = argv[1:5]
+    labels = dict(extra.split("=", 1) for extra in argv[5:])
     name = pathlib.Path(config_path).stem
     config = read_config(config_path)
     values = read_values(pathlib.Path(folder) / "spec" / "values.csv")
     print(table(config, values, read_pending(pending_path, name), label,
-                read_corners(config_path) or LOCKED_CORNERS))
+                read_corners(config_path) or LOCKED_CORNERS, labels))
 
 
 if __name__ == "__main__":

@@ -36,3 +36,17 @@ statistic = "sigma/mean"
 max = 0.003333
 corners = ["tt"]
 unit = "mV/K"
+
+[[spec]]
+name = "agreement"
+figure = "model.agreement_k"
+max = 0.2
+at = {temp = 27}
+unit = "K"
+
+[[spec]]
+name = "swing"
+figure = "bench.swing_mv"
+min = 400
+at = {temp = [-40, 125]}
+unit = "mV"

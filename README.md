@@ -30,8 +30,8 @@ records each design failure with its cause and fix, and doc/design_review.rst th
 
 ## Results
 
-The tables come from the clean-clone run of `.ci/run` on commit 3b72f24, which ended green after
-5754 s on 8 cores with every configuration in SIGNOFF OPEN. `make results` (tools/results_table.py)
+The tables come from the clean-clone run of `.ci/run` on commit 5c56903, which ended green after
+6367 s on 8 cores with every configuration in SIGNOFF OPEN. `make results` (tools/results_table.py)
 wrote them from that run's reports. The whole-channel rows of signoff/isoblank.toml run on the
 extracted preamplifier core, with its fingers merged, and on the other blocks' schematics. The
 corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high passives) and
@@ -44,6 +44,8 @@ ff_hot (ff, 1.98 V, 125 C, low passives). A star marks a value that misses its l
 | deadband_settling | at most 3 mV | 0.3077 | 0.2192 | 2.359 | 1.912 |  | extracted core | met |
 | deadband_settling_stretch | at most 1 mV | 0.3077 | 0.2192 | 2.359 * | 1.912 * |  | extracted core | stretch missed |
 | step_settling | at most 0.25 K | 0.0013 | 0.0172 | 0.0339 | 0.0038 |  | extracted core | met |
+| noise | at most 0.04 K rms | 0.04846 * |  |  |  |  | model on the extracted core | missed, pending |
+| noise_stretch | at most 0.025 K rms | 0.04846 * |  |  |  |  | model on the extracted core | stretch missed |
 | supply_ripple | at most 0.1 K | 0.04764 |  |  |  |  | extracted core | met |
 | power | at most 4 mW | 1.534 |  |  |  |  | extracted core | met |
 | function_typical | -3 to 3 % | 0.00272 |  |  |  |  | extracted core | met |
@@ -53,32 +55,24 @@ ff_hot (ff, 1.98 V, 125 C, low passives). A star marks a value that misses its l
 | filter_stability | at least 55 deg | 68.84 | 74.12 | 71.56 | 61.17 |  | extracted core | met |
 | filter_cm_stability | at least 45 deg | 105.7 | 121.8 | 116.4 | 92 |  | extracted core | met |
 | bias_startup | at most 20 us | 1.45 | 2.167 | 2.526 | 1.056 |  | extracted core | met |
+| model_agreement | at most 0.2 K | 0.0299 | 0.0003 | 0.0003 | 0.0807 |  | model on the extracted core | met |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL | met |
+| flow_setup_slack | at least 0 ns | 9.98 |  |  |  |  | routed netlist | met |
+| flow_hold_slack | at least 0 ns | 0.0948 |  |  |  |  | routed netlist | met |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed netlist | met |
 | hold_after_reset | at least 40 us | 48.55 | 48.55 | 48.55 | 48.55 |  | extracted core | met |
 | settled_function | at most 0.02 K | 0 | 0.00028 | 0.00064 | 0.00035 |  | extracted core | met |
 | settled_temperature | at most 0.02 K | 0.00028 | 0.00068 | 0.00068 | 0.00035 |  | extracted core | met |
 | settled_ripple | at most 0.02 K | 0.00028 |  |  |  |  | extracted core | met |
 | settled_step | at most 0.02 K | 0.00014 | 0.00021 | 7e-05 | 0.00042 |  | extracted core | met |
 
-The model and the timing logic were built after that run, so their rows come from the runs named in
-the table below, on the same circuits (the preamplifier core extracted). The model's figures are
-from `signoff sim signoff/isoblank.toml model --corner CORNER --at temp=27`, and the logic's from
-`signoff run` of a configuration that holds only the `logic` and `flow` benches and their rows.
-
-| row | limit | tt | ss_cold | ss_hot | ff_hot | source | status |
-|---|---|---|---|---|---|---|---|
-| noise | at most 0.04 K rms | 0.0485 * |  |  |  | model | missed, pending (attempt 2) |
-| noise_stretch | at most 0.025 K rms | 0.0485 * |  |  |  | model | stretch missed |
-| model_agreement | at most 0.2 K | 0.0299 | 0.0003 | 0.0003 | 0.0807 | model against the whole channel | met |
-| logic_bench | at most 0 | 0 |  |  |  | Icarus | met |
-| logic_reset | at most 0 | 0 |  |  |  | Icarus | met |
-| flow_setup_slack | at least 0 ns | 9.98 |  |  |  | OpenROAD flow, OpenSTA | met |
-| flow_hold_slack | at least 0 ns | 0.0948 |  |  |  | OpenROAD flow, OpenSTA | met |
-| flow_violations | at most 0 | 0 |  |  |  | OpenROAD flow | met |
-
-At 27 C the ss_cold and ss_hot corners are the same run. The worst setup slack is on the 10 ns
-bound from RST_N to the synchroniser, and the clocked paths keep at least 378 ns. The worst hold
-slack is a removal check at the fast corner. The model's split of the noise at tt is 0.018 K from
-the front end, 0.042 K from the preamplifier and 0.015 K from the filter.
+The model's rows are from the model bench, and model_agreement runs at 27 C at each corner, where
+ss_cold and ss_hot are the same run. The model splits the noise at tt into 0.018 K from the front
+end, 0.042 K from the preamplifier and 0.015 K from the filter. The logic's rows are from Icarus and
+from the stock OpenROAD flow with OpenSTA. The worst setup slack is on the 10 ns bound from RST_N to
+the synchroniser, and the clocked paths keep at least 378 ns. The worst hold slack is a removal
+check at the fast corner.
 
 The temperature bench prints the part of the error after the fit that the PNP pair leaves (from
 delta-VBE at the sense lines) and the part that the electronics leave (from the output over
