@@ -44,9 +44,12 @@ deadband t_d after each phase edge  128 ns at tt, 96 to 168 ns over the corners 
 output settled after power-up       within 0.02 K of its final value at 250 us at every corner
 ==================================  ===========================================================
 
+The hold, the widths of the deadband and the settling come from the function, oneshot and settled
+rows of the clean-clone CI run on 5c56903.
+
 The output should be read as its average over one chopping period (9.524 us), as a converter
 synchronous with the chopping clock would read it. Its ripple is a few hundred microvolts peak to
-peak at 105 and 210 kHz.
+peak at 105 and 210 kHz (function bench).
 
 Connecting the PNP arrays
 -------------------------
@@ -55,13 +58,14 @@ The cell ``pnp_pair`` holds both arrays, 24 pnp_05v5_W3p40L3p40 units per side i
 with bases and collectors on VSS. Place it at the hot spot and run four lines to it. F1 and F8 carry
 the bias current to the emitters E1 and E8, and S1 and S8 read the emitters back at the array. The
 sense lines carry no DC current, so the force lines' resistance drops out of the reading. The
-chopper draws about 13 nA from each sense line as it swings its input capacitors. That pulls the
-lines' average down by about 0.08%, but the lines recover within tens of nanoseconds, long before
+chopper draws about 13 nA from each sense line as it swings its input capacitors (the model bench's
+preamplifier run at tt). That pulls the lines' average down by about 0.08% (the model at tt), but the lines recover within tens of nanoseconds, long before
 the capacitors take their charge, so the reading does not see it. The benches assume 50 Ohm and
 1 pF on each force line, 100 Ohm and 1 pF on each sense line, and 2 pF on each output.
 
 The two-point fit at -40 and 125 C removes the arrays' excess delta-VBE and the slope. What is left
-at 27 and 85 C is the bow of the arrays (about 0.1 K) and the electronics' drift.
+at 27 and 85 C is the bow of the arrays (about 0.1 K, the temperature bench's pair part) and the
+electronics' drift.
 
 Electrical characteristics
 --------------------------

@@ -274,6 +274,11 @@ Double clock edges in the co-simulation
    bridges have one threshold (0.8 V), and hold now ends 48.5 us after the reset is released in every
    run.
 
+Unknown check in the reset test
+   In Icarus 13, ``$isunknown`` of a concatenation of the four outputs returned 1 for known values,
+   so a reset test built on it would count unknowns that are not there. The test takes the reduction XOR of
+   the outputs and compares it with X, which is X exactly when an output is X or Z.
+
 Layout of the preamplifier core
 -------------------------------
 
@@ -699,6 +704,18 @@ Scatter in delta-VBE over temperature
    The front end's operating point at the default tolerances left a few microvolts in delta-VBE,
    and it was printed with six digits of volts. The front end's deck now solves to a reltol of 1e-6
    and prints microvolts, and the steps of delta-VBE agree within 0.6 uV.
+
+Node capacitances at ss and -40 C
+   The demodulator-node deck reads the capacitance ahead of the demodulator with both of its phases
+   off. At ss and -40 C the filter's inputs then float and its operating point moves so far that
+   the capacitance behind the demodulator came out at -17 fF, and the model bench stopped on it. The
+   split is only a check beside the measured deadband share, so the bench now prints it where both
+   values are positive and says so where they are not.
+
+Bench script named like the model
+   The bench was first ``benches/model.py``. Run as a script, its own folder comes first on Python's
+   path, so ``import model`` found the script instead of the package. It is
+   ``benches/channel_model.py``.
 
 Benches
 -------

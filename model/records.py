@@ -5,6 +5,7 @@ python3 -m model.records build/signoff/isoblank.sim.model doc/records
 """
 
 import concurrent.futures
+import json
 import pathlib
 import sys
 
@@ -108,7 +109,7 @@ def write(path, columns, table, formats):
 
 def main(folder, target):
     header, netlist, place = run_files(folder)
-    factors = channel.Factors(**__import__("json").loads((place / "factors.json").read_text()))
+    factors = channel.Factors(**json.loads((place / "factors.json").read_text()))
     target = pathlib.Path(target)
     target.mkdir(parents=True, exist_ok=True)
 

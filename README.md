@@ -66,9 +66,12 @@ ff_hot (ff, 1.98 V, 125 C, low passives). A star marks a value that misses its l
 | settled_temperature | at most 0.02 K | 0.00028 | 0.00068 | 0.00068 | 0.00035 |  | extracted core | met |
 | settled_ripple | at most 0.02 K | 0.00028 |  |  |  |  | extracted core | met |
 | settled_step | at most 0.02 K | 0.00014 | 0.00021 | 7e-05 | 0.00042 |  | extracted core | met |
+| settled_model | at most 0.02 K | 0.00028 | 0.00035 | 0.00035 | 0.00033 |  | model on the extracted core | met |
 
 The model's rows are from the model bench, and model_agreement runs at 27 C at each corner, where
-ss_cold and ss_hot are the same run. The model splits the noise at tt into 0.018 K from the front
+ss_cold and ss_hot are the same run. The row settled_model was added after that run. Its values are
+the figure channel_unsettled_k that the model bench printed in the same run, and the table writer
+did not make its line. The model splits the noise at tt into 0.018 K from the front
 end, 0.042 K from the preamplifier and 0.015 K from the filter. The logic's rows are from Icarus and
 from the stock OpenROAD flow with OpenSTA. The worst setup slack is on the 10 ns bound from RST_N to
 the synchroniser, and the clocked paths keep at least 378 ns. The worst hold slack is a removal
@@ -270,9 +273,11 @@ units on F8 (caught by the pair bench's current-ratio row, which the two-point f
 hide), a Cin unit wired to the wrong plate in the layout (caught by LVS) and a timing counter that
 wraps at 18 and divides by 19 (caught by the logic bench). A fourth, tests/faults/filter_loads_short.patch,
 draws the filter's first-stage loads and the devices that mirror them at L = 1 um with the same W/L.
-It keeps the DC point and the gain and raises the model's noise at tt from 0.048 to 0.065 K rms
-(the filter's part from 0.015 to 0.046 K), but the noise row misses without it, so its [[fault]]
-entry waits for that row (see Open items).
+It keeps the DC point and the gain (the filter's static gain moves by 0.07%), and the model's noise
+at tt rises from 0.048 to 0.065 K rms (the filter's part from 0.015 to 0.046 K). These figures come
+from the model's filter deck run by hand at tt on the patched filter, with the other parts from the
+model bench's run at tt on the extracted core, not from signoff. The noise row misses without the
+fault, so its [[fault]] entry waits for that row (see Open items).
 
 ## Set-up
 
