@@ -6,11 +6,10 @@ import sys
 from isoblank import measure, run
 
 BENCH = "benches/step.sp"
-STEP_V = 3.6e-3
-STEP_TIME = 170e-6
-WINDOW = (270e-6, 270e-6 + 20 * 476.19e-9)
-FIGURES = ["before_mv_1", "before_mv_2", "before_mv_3", "dvbe_before_mv",
-           "end_mv_1", "end_mv_2", "end_mv_3", "dvbe_end_mv"]
+STEP_TIME = 130e-6
+CHOPPING_PERIOD = 20 * 476.19e-9
+WINDOW = (STEP_TIME + 100e-6, STEP_TIME + 100e-6 + CHOPPING_PERIOD)
+FIGURES = ["end_mv_1", "end_mv_2", "end_mv_3", "dvbe_end_mv"]
 
 
 def step_run(step_time, header, netlist, place):
@@ -24,20 +23,14 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         late = pool.submit(step_run, f"{STEP_TIME:g}", header, netlist, folder / "late")
         static = pool.submit(step_run, "1n", header, netlist, folder / "static")
-        (late_figures, late_wave), (static_figures, static_wave) = late.result(), static.result()
+        (_, late_wave), (static_figures, static_wave) = late.result(), static.result()
 
-    slope = measure.ptat_slope_volts_per_k()
+    # The late step comes while the power-up's last tail is still there. Both runs carry that tail,
+    # the static run's 3.6 mV larger, so it cancels in the difference but for a 7% share.
     error_v = measure.worst_difference(late_wave, static_wave, *WINDOW)
-    # the late run's step, from its settled value before it, and the static run's output
-    before_mv = late_figures["before_mv_3"]
-    ratio_before = before_mv / late_figures["dvbe_before_mv"]
-    incremental = (static_figures["end_mv_3"] - before_mv) / (STEP_V * 1e3)
+    slope = measure.ptat_slope_volts_per_k()
     print(f"error_signed_k = {error_v / slope:.4f}")
     print(f"error_k = {abs(error_v) / slope:.4f}")
-    print(f"step_mv = {static_figures['end_mv_3'] - before_mv:.4f}")
-    print(f"ratio_before = {ratio_before:.5f}")
-    print(f"incremental_gain = {incremental:.5f}")
-    print(f"before_unsettled_k = {measure.unsettled_k(late_figures, prefix='before_mv'):.5f}")
     print(f"unsettled_k = {measure.unsettled_k(static_figures, prefix='end_mv'):.5f}")
 
 

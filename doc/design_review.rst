@@ -188,7 +188,7 @@ preamplifier core extracted in the whole channel (see Results in the README).
 Changes read before they were built
 -----------------------------------
 
-Three changes to the plan's architecture were each read against the specification for faults before
+Five changes to the plan's architecture were each read against the specification for faults before
 they were built. The findings and what became of them:
 
 .. list-table::
@@ -239,6 +239,43 @@ they were built. The findings and what became of them:
        whole of t_d.
      - Not built, because it adds D_L to the blanked time and to its drift.
      - open
+   * - Hold of four half periods instead of ten, so that every whole-channel run reaches its
+       reading 29 us sooner, with a row on the nodes that hold settles in place of
+       ``hold_after_reset`` and a row on the time to the first valid reading
+     - At ss_cold the emitters' rise kicks the virtual grounds' common mode to 0.645 V at 5 us, and
+       only R_b brings it back (about 2.4 us). It last left a 1 mV band 3.3 us before the shorter
+       hold ended, against the 5 us that the new row asked for (whole channel to 70 us with the
+       RTL at four half periods, ss_cold).
+     - Not built. Six half periods would leave that node 12.8 us.
+     - closed, hold stays at ten half periods
+   * -
+     - At ss_cold the filter's output common mode was still 0.69 V below vcm_out when the shorter
+       hold ended and came back within 20 mV only 9.7 us into the chopping. The proposed row did
+       not watch the filter, so it was weaker than ``hold_after_reset`` for that case. A 5 us
+       margin needs eight half periods, which would save only 9.5 us of a run.
+     - Not built, for the same reason.
+     - closed, hold stays at ten half periods
+   * -
+     - The logic bench's resets were placed around a hold of 102 CLK, so a shorter hold would leave
+       none in its first CLK.
+     - Nothing to change while hold keeps its length.
+     - closed
+   * -
+     - Taking the first chopping period inside 0.25 K as the first valid reading would count a
+       ringing approach that passes through the band and leaves it again.
+     - The row ``first_reading`` takes the first period from which every later period stays
+       inside the band (``benches/power_up.py``, with an overshoot case in
+       tests/test_power_up.py). It was built with the hold at ten half periods.
+     - done
+   * - The logic's four outputs through the kit's ``sky130_fd_sc_hd__buf_2`` on the channel's VDD
+       (R23)
+     - None found. The buffer delays ph1 by 0.38 ns rising and 0.30 ns falling at tt (0.60 and
+       0.46 ns at ss_cold), and 50 mV of supply moves that by 43 ps, far inside the drivers' 4 ns
+       ordering and the 1 ns limit between the two deadband widths. The drivers, the one-shot and
+       the filter buffer the phases again on VDD, so the buffer's level never reaches a switch
+       gate. A buf_2 bench with the real gate loads and the logic bench were run for this.
+     - Built as reviewed.
+     - done
 
 Crossed corners
 ---------------

@@ -250,3 +250,85 @@ def alternating_limit(samples):
     if abs(u1 - u0) <= ALTERNATION_RESOLUTION and abs(u2 - u1) <= ALTERNATION_RESOLUTION:
         return (u1 + u2) / 2, 0.0
     raise ValueError(f"the DC error does not alternate as a chopped sequence (r = {ratio:g})")
+
+
+def read_columns(path, names):
+    """Times and named columns from ngspice's wrdata with one scale, in the order names gives them."""
+    times, columns = [], [[] for _ in names]
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 1 + len(names):
+                raise ValueError(f"{path}:{number}: expected time and {len(names)} values")
+            try:
+                numbers = [float(word) for word in words]
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a number") from None
+            if not all(math.isfinite(value) for value in numbers):
+                raise ValueError(f"{path}:{number}: not finite")
+            if times and numbers[0] < times[-1]:
+                raise ValueError(f"{path}:{number}: time runs backwards")
+            times.append(numbers[0])
+            for column, value in zip(columns, numbers[1:]):
+                column.append(value)
+    if len(times) < 2:
+        raise ValueError(f"{path}: no waveform")
+    return times, dict(zip(names, columns))
+
+
+def rising_edges(times, values, threshold):
+    """Instants at which values rise through threshold, interpolated between time points."""
+    edges = []
+    for i in range(1, len(times)):
+        if values[i - 1] < threshold <= values[i]:
+            share = (threshold - values[i - 1]) / (values[i] - values[i - 1])
+            edges.append(times[i - 1] + share * (times[i] - times[i - 1]))
+    return edges
+
+
+def falling_edges(times, values, threshold):
+    return rising_edges(times, [-value for value in values], -threshold)
+
+
+def interval_average(times, values, start, stop):
+    """Mean of a piecewise-linear waveform from start to stop."""
+    if stop <= start:
+        raise ValueError("the interval is empty")
+    if times[0] > start or times[-1] < stop:
+        raise ValueError("the waveform does not cover the interval")
+    instants = [start, *(t for t in times if start < t < stop), stop]
+    levels = [_interpolate(times, values, at) for at in instants]
+    area = sum((t1 - t0) * (v0 + v1) / 2
+               for t0, t1, v0, v1 in zip(instants, instants[1:], levels, levels[1:]))
+    return area / (stop - start)
+
+
+def first_valid_reading(ends, averages, tolerance):
+    """End of the first period from which on every period's average lies within tolerance of the last.
+
+    ends and averages are successive chopping periods, as a converter synchronous with the chopping
+    would read them; the last average stands for the settled value.
+    """
+    if len(ends) != len(averages) or len(ends) < 2:
+        raise ValueError("two or more periods are needed, each with its end")
+    if not tolerance > 0:
+        raise ValueError("the tolerance must be positive")
+    if any(later <= earlier for earlier, later in zip(ends, ends[1:])):
+        raise ValueError("period ends must rise")
+    settled = averages[-1]
+    first = len(averages) - 1
+    while first > 0 and abs(averages[first - 1] - settled) <= tolerance:
+        first -= 1
+    if first == 0 and abs(averages[0] - settled) <= tolerance:
+        raise ValueError("the first period is already within the tolerance, so no start is seen")
+    return ends[first]
+
+
+def shift_k(reference_mv, moved_mv):
+    """How far a reading moved from a reference reading, both in mV, as temperature."""
+    for value in (reference_mv, moved_mv):
+        if not math.isfinite(value):
+            raise ValueError("a reading is not finite")
+    return abs(moved_mv - reference_mv) * 1e-3 / ptat_slope_volts_per_k()

@@ -303,3 +303,82 @@ def test_fit_errors_refuse_missing_or_garbled_outputs():
         measure.fit_errors_k({-40.0: slope * 233.15, 125.0: float("nan")})
     with pytest.raises(ValueError):
         measure.fit_errors_k({-40.0: slope * 398.15, 125.0: slope * 233.15})
+
+
+def _ramp_file(tmp_path, rows, name="wave.txt"):
+    path = tmp_path / name
+    path.write_text("".join(" ".join(f"{x:.9e}" for x in row) + "\n" for row in rows))
+    return path
+
+
+def test_read_columns_keeps_the_order_of_names(tmp_path):
+    path = _ramp_file(tmp_path, [(0, 1, 10), (1e-6, 2, 20), (2e-6, 3, 30)])
+    times, columns = measure.read_columns(path, ["first", "second"])
+    assert times == [0, 1e-6, 2e-6]
+    assert columns["first"] == [1, 2, 3]
+    assert columns["second"] == [10, 20, 30]
+
+
+def test_read_columns_refuses_garbled_input(tmp_path):
+    with pytest.raises(ValueError):
+        measure.read_columns(_ramp_file(tmp_path, [(0, 1), (1e-6, 2)]), ["first", "second"])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 2\n1e-6 nan 3\n")
+    with pytest.raises(ValueError):
+        measure.read_columns(garbled, ["first", "second"])
+    backwards = _ramp_file(tmp_path, [(1e-6, 1, 2), (0, 1, 2)], "backwards.txt")
+    with pytest.raises(ValueError):
+        measure.read_columns(backwards, ["first", "second"])
+    with pytest.raises(OSError):
+        measure.read_columns(tmp_path / "missing.txt", ["first"])
+
+
+def test_edges_of_a_square_wave():
+    times = [i * 1e-9 for i in range(0, 41)]
+    values = [1.8 if (i // 10) % 2 else 0.0 for i in range(0, 41)]
+    rising = measure.rising_edges(times, values, 0.9)
+    falling = measure.falling_edges(times, values, 0.9)
+    assert rising == pytest.approx([9.5e-9, 29.5e-9])
+    assert falling == pytest.approx([19.5e-9, 39.5e-9])
+
+
+def test_interval_average_of_a_ramp():
+    times = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 1.0, 2.0, 4.0]
+    assert measure.interval_average(times, values, 0.5, 3.5) == pytest.approx(2.0)
+    assert measure.interval_average(times, values, 1.0, 2.0) == pytest.approx(1.5)
+    with pytest.raises(ValueError):
+        measure.interval_average(times, values, 3.0, 5.0)
+    with pytest.raises(ValueError):
+        measure.interval_average(times, values, 2.0, 2.0)
+
+
+def test_first_valid_reading_of_a_ringing_approach():
+    ends = [10, 20, 30, 40, 50, 60, 70]
+    # overshoot past the tolerance after a first entry, then in for good from 50
+    averages = [0.0, 0.9, 1.02, 1.003, 1.006, 0.999, 1.0]
+    assert measure.first_valid_reading(ends, averages, 0.005) == 60
+    assert measure.first_valid_reading(ends, averages, 0.05) == 30
+    # the same sequence falling from above gives the same instants
+    mirrored = [2 - value for value in averages]
+    assert measure.first_valid_reading(ends, mirrored, 0.005) == 60
+
+
+def test_first_valid_reading_refuses_what_it_cannot_judge():
+    with pytest.raises(ValueError):
+        measure.first_valid_reading([10, 20, 30], [1.0, 1.0, 1.0], 0.01)
+    with pytest.raises(ValueError):
+        measure.first_valid_reading([10, 20], [0.0], 0.01)
+    with pytest.raises(ValueError):
+        measure.first_valid_reading([20, 10], [0.0, 1.0], 0.01)
+    with pytest.raises(ValueError):
+        measure.first_valid_reading([10, 20], [0.0, 1.0], 0.0)
+
+
+def test_shift_of_one_kelvin_either_way():
+    slope_mv = 1e3 * measure.ptat_slope_volts_per_k()
+    assert measure.shift_k(430.0, 430.0 + slope_mv) == pytest.approx(1.0)
+    assert measure.shift_k(430.0 + slope_mv, 430.0) == pytest.approx(1.0)
+    assert measure.shift_k(430.0, 430.0 + 2 * slope_mv) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        measure.shift_k(430.0, math.nan)

@@ -6,7 +6,7 @@ Whole channel at one temperature for the model's comparison, with its split into
 save v(outp) v(outn) v(xchannel.ph1) v(xchannel.pass) v(xchannel.xpre.outp) v(xchannel.xpre.outn) v(s1) v(s8)
 * The comparison needs 0.2 K, so a 20 ns step and the default tolerance do. They read 2.4 uV from a
 * 10 ns step at tt.
-tran 20n 250u
+tran 20n 220u
 let vout = v(outp) - v(outn)
 let dvbe = v(s8) - v(s1)
 let preamp_out = v(xchannel.xpre.outp) - v(xchannel.xpre.outn)
