@@ -5,9 +5,18 @@ preamp_core differential and common-mode loops in the normal, gap, equalize and 
 * return from its outputs (current injected there). The common-mode loop gain is G/(1-G),
 * where G is the closed-loop response of the output common mode to vcm_pre.
 .option rshunt=1e12
+* The bias block is not a cell of the core's own configuration, so its schematic comes in here.
+* Where it is a cell, signoff drops this copy and supplies its own.
+.include build/cells/bias.spice
 .subckt loopfix vdd p1=0 p2=0 hd=0 ps=0 q=0 ig=0 io=0 ic=0 level=0
-ibias ibias 0 10u
-vcm vcm_pre 0 {vdd/4} ac {ic}
+* Each fixture has its own bias block, as the channel has, because the block's current law moves
+* every gm over temperature and a fixed 10 uA gave a better fit than the real current. Its other
+* outputs go into diodes like those of their real loads.
+xbias vdd 0 ibias ibn_osh ibn_flt iref_fe vcm_bias vcm_out bias
+xlosh ibn_osh ibn_osh vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlflt ibn_flt ibn_flt vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlfe iref_fe iref_fe vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vcm vcm_pre vcm_bias dc 0 ac {ic}
 * emitters at 0.9 V; source resistance is the emitter's re plus 1 kOhm of wiring
 ve1 e1 0 0.9
 ve8 e8 0 0.9
@@ -91,6 +100,7 @@ save xng.xdut.vgp xng.xdut.vgn xng.xdut.outp xng.xdut.outn xno.xdut.vgp xno.xdut
 save xgg.xdut.vgp xgg.xdut.vgn xgg.xdut.outp xgg.xdut.outn xgo.xdut.vgp xgo.xdut.vgn xgo.xdut.outp xgo.xdut.outn xgc.xdut.outp xgc.xdut.outn
 save xhg.xdut.vgp xhg.xdut.vgn xhg.xdut.outp xhg.xdut.outn xho.xdut.vgp xho.xdut.vgn xho.xdut.outp xho.xdut.outn xhc.xdut.outp xhc.xdut.outn
 save xeg.xdut.vgp xeg.xdut.vgn xeg.xdut.outp xeg.xdut.outn xeo.xdut.vgp xeo.xdut.vgn xeo.xdut.outp xeo.xdut.outn xec.xdut.outp xec.xdut.outn
+save xnc.vcm_pre xgc.vcm_pre xhc.vcm_pre xec.vcm_pre
 ac dec 50 100 10g
 let fwd_n = (v(xng.xdut.outp) - v(xng.xdut.outn)) / (v(xng.xdut.vgp) - v(xng.xdut.vgn))
 let fwd_g = (v(xgg.xdut.outp) - v(xgg.xdut.outn)) / (v(xgg.xdut.vgp) - v(xgg.xdut.vgn))
@@ -100,10 +110,10 @@ let t_n = -fwd_n * (v(xno.xdut.vgp) - v(xno.xdut.vgn)) / (v(xno.xdut.outp) - v(x
 let t_g = -fwd_g * (v(xgo.xdut.vgp) - v(xgo.xdut.vgn)) / (v(xgo.xdut.outp) - v(xgo.xdut.outn))
 let t_h = -fwd_h * (v(xho.xdut.vgp) - v(xho.xdut.vgn)) / (v(xho.xdut.outp) - v(xho.xdut.outn))
 let t_e = -fwd_e * (v(xeo.xdut.vgp) - v(xeo.xdut.vgn)) / (v(xeo.xdut.outp) - v(xeo.xdut.outn))
-let g_n = (v(xnc.xdut.outp) + v(xnc.xdut.outn)) / 2
-let g_g = (v(xgc.xdut.outp) + v(xgc.xdut.outn)) / 2
-let g_h = (v(xhc.xdut.outp) + v(xhc.xdut.outn)) / 2
-let g_e = (v(xec.xdut.outp) + v(xec.xdut.outn)) / 2
+let g_n = (v(xnc.xdut.outp) + v(xnc.xdut.outn)) / 2 / v(xnc.vcm_pre)
+let g_g = (v(xgc.xdut.outp) + v(xgc.xdut.outn)) / 2 / v(xgc.vcm_pre)
+let g_h = (v(xhc.xdut.outp) + v(xhc.xdut.outn)) / 2 / v(xhc.vcm_pre)
+let g_e = (v(xec.xdut.outp) + v(xec.xdut.outn)) / 2 / v(xec.vcm_pre)
 let c_n = g_n / (1 - g_n)
 let c_g = g_g / (1 - g_g)
 let c_h = g_h / (1 - g_h)
