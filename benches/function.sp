@@ -7,7 +7,7 @@ Isoblank whole channel from power-up
 .option reltol=3e-4
 
 .control
-save v(outp) v(outn) v(xchannel.ph1) v(xchannel.hold) v(s1) v(s8) v(rst_n)
+save v(outp) v(outn) v(xchannel.ph1) v(xchannel.hold) v(s1) v(s8) v(rst_n) i(vstep)
 * The bias pulse now acts inside the plate short, on the DC error alone, so a 20 ns step reads
 * within 3 uV of a 5 ns step. The channel settles within 7 uV by 210 us at every corner.
 tran 20n 220u
@@ -28,6 +28,12 @@ meas tran dvbe_avg avg dvbe from=$&t_start to=$&t_end
 * hold must last at least 40 us after the reset is released at 1 us
 meas tran t_hold when v(xchannel.hold)=0.9 fall=1
 let hold_us = 1e6 * (t_hold - 1e-6)
+* In hold both chopper phases tie S1 to S8, so the sense lines carry current until it ends
+let t_hold_from = t_hold - 10e-6
+meas tran sense_hold avg i(vstep) from=$&t_hold_from to=$&t_hold
+meas tran sense_chopping avg i(vstep) from=$&t_start to=$&t_end
+let sense_hold_ua = 1e6 * abs(sense_hold)
+let sense_chopping_na = 1e9 * abs(sense_chopping)
 let kelvin = $temp + 273.15
 let ideal = 8 * 8.617333e-5 * kelvin * ln(8)
 let vout_mv = 1000 * vout_avg
@@ -38,7 +44,7 @@ let dvbe_mv = 1000 * dvbe_avg
 let ripple_pp_mv = 1000 * (vout_max - vout_min)
 let gain_error_pct = 100 * (vout_avg / ideal - 1)
 let temp_read_c = vout_avg / (8 * 8.617333e-5 * ln(8)) - 273.15
-print vout_mv dvbe_mv ripple_pp_mv temp_read_c gain_error_pct hold_us
+print vout_mv dvbe_mv ripple_pp_mv temp_read_c gain_error_pct hold_us sense_hold_ua sense_chopping_na
 print vout_mv_1 vout_mv_2 vout_mv_3
 * the power-up, for the first valid reading
 set wr_singlescale
