@@ -375,6 +375,8 @@ fit error of the closed-loop factor     0.088 K    0.099 K    0.142 K    0.160 K
 ======================================  =========  =========  =========  =========  =========  =========
 
 The time constant is held to 9 ns at tt only, and the extracted core comes within 5% of it there.
+The loop bench of this table ran the core on a fixed 10 uA. Its figures on the bias block are under
+Preamplifier closed-loop factor.
 
 Open rows
 ---------
@@ -412,10 +414,17 @@ Preamplifier closed-loop factor (attempt 1)
    falls with temperature and MN2N's output conductance rises near the low output's 0.26 V (41 to
    51 uS at ss in the present design). With that shape the row needs 78 to 80 dB at -40 C, with
    the phase margin and the time constant kept. That would take a cascoded first stage, a change
-   of topology that is not built. Feeding
-   ibias with the bias block's current law (6.8 to 10.7 uA at ss instead of a fixed 10 uA) made it
-   worse, 0.356 K against 0.275 K for the first cut, so the bench's fixed current is not the
-   pessimistic case.
+   of topology that is not built.
+
+   The bench first ran the core on a fixed 10 uA and an ideal vcm_pre. It now takes both from the
+   bias block in every fixture, as ``loop_filter`` does. The bias current rises when hot, so the
+   loop gain at 125 C falls further (from 185 to 114 at ff_hot_1v62), and the fit error reads
+   0.150 K at tt, 0.183 K at ss, 0.163 K at ff_hot and 1.078 K at ff_hot_1v62 on the schematic,
+   against 0.088, 0.141, 0.069 and 0.355 K on the fixed current (``signoff sim signoff/blocks.toml
+   loop_preamp --schematic`` at each corner, before and after). On the extracted core it reads
+   0.168, 0.207 and 0.180 K at tt, ss_cold and ff_hot, against 0.099, 0.160 and 0.077 K. The
+   margins hold (73.0 deg and 70.2 deg common mode at tt, 71.2 and 71.0 deg at ff_hot_1v62 on the
+   schematic), and the time constant at tt is 6.49 ns on the schematic and 8.38 ns extracted.
 
 Step at ss_hot
    100 us after the step the output at ss_hot was 0.44 K short of its final value on average, and
@@ -732,6 +741,26 @@ The extracted core's operating point in the loop bench
    10 minutes at each corner. A fixture alone converged, and so did the hold fixtures without the
    extracted capacitors, so it is the solver's conditioning. The bench sets ``abstol=1e-10`` and
    ``itl1=1000``, and the extracted run takes about a minute per corner.
+
+Filter gain read with its offset
+   The slope spread first left out the filter's resistor ratio, because the mismatch bench read the
+   preamplifier's chopped amplitude. A second deck with the same devices in the same order (so the
+   same draw, which one resistor's value printed by both decks shows) holds the preamplifier's
+   outputs at the chopped run's levels and reads the filter's output in each phase. Its static gain,
+   output over amplitude, first spread by 1.1% between samples at -40 C, far above the 0.17% of the
+   resistors, because it held the filter amplifier's offset (-2.5 to +4.3 mV at the output). The
+   deck now also reads the output with both inputs at the common mode and takes the gain without
+   the offset, while the slope keeps the offset's drift, as the channel does. The 3-sigma spread of
+   the channel's slope is 0.85% against 0.60% for the preamplifier alone (``mismatch`` with 30
+   samples at tt, extracted core).
+
+Input pole from Cin alone
+   (r_e + r_sense) Cin gave 8.9 ns at ss_hot for the input pole, against 30.6 ns measured, because
+   the PNP array's and the sense lines' capacitance dominate. The deadband bench now measures what
+   the input plates have left to settle at the end of the deadband and its time constant over the
+   last 30 ns (``input_error_mv``, ``input_tau_ns``), with 1 kOhm sense lines. Read at the sense
+   nodes instead of the plates, the figure held the chopper's own drop, 12.5 mV at ss_cold, where
+   R_on is about 830 Ohm, while the output was within 1.3 mV.
 
 Figures from a finished plot
    Each transient makes a new plot, and vectors made with ``let`` stay with the old one. Figures that

@@ -2,10 +2,12 @@ Whole channel at one temperature for the model's comparison, with its split into
 .include spice/isoblank.spice
 .include benches/channel_bench.spice
 
+* At the default 1e-3 a 20 ns run at ss read 14 to 160 uV (up to 0.11 K) from one at 3e-4.
+.option reltol=3e-4
+
 .control
 save v(outp) v(outn) v(xchannel.ph1) v(xchannel.pass) v(xchannel.xpre.outp) v(xchannel.xpre.outn) v(s1) v(s8)
-* The comparison needs 0.2 K, so a 20 ns step and the default tolerance do. They read 2.4 uV from a
-* 10 ns step at tt.
+* a 20 ns step reads within 3 uV of a 5 ns step
 tran 20n 220u
 let vout = v(outp) - v(outn)
 let dvbe = v(s8) - v(s1)
