@@ -4,13 +4,22 @@
 
 .param tclk=476.19n
 .param ripple=0
+.param ripple_phase=0
+.param ripple_duty=0
 .param rsense=100
 .param step_size=0
 .param step_time=1
 
 vsupply vdd_source 0 pwl(0 0 1u {vdd})
-* the converter's ripple is a sine at the clock rate, in phase with CLK
-vripple vdd_rippled vdd_source sin(0 {ripple} {1/tclk} 20n)
+* The converter's ripple is locked to CLK and leads it by ripple_phase degrees. With ripple_duty at 0
+* it is a sine of amplitude ripple, otherwise a square of 2 ripple peak to peak with that duty and
+* 1 ns edges, whose mean is zero so that the supply's DC stays where the regulator holds it.
+* The expressions stay in the source lines, because a deck sets these parameters again after this
+* file and a derived .param would keep the first values.
+vripple vdd_sine vdd_source sin(0 {ripple_duty > 0 ? 0 : ripple} {1/tclk} 20n 0 {ripple_phase})
+vsquare vdd_rippled vdd_sine pulse({-2 * ripple * ripple_duty} {ripple_duty > 0 ? 2 * ripple * (1 - ripple_duty) : 0}
++ {19.5n + tclk * (1 - ripple_phase / 360 - floor(1 - ripple_phase / 360))} 1n 1n
++ {max(ripple_duty, 0.01) * tclk - 1n} {tclk})
 rsupply vdd_rippled vdd 1
 vclock clk_source 0 pulse(0 {vdd} 20n 1n 1n {tclk/2-1n} {tclk})
 rclock clk_source clk 100

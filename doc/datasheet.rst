@@ -14,16 +14,26 @@ digital output are not part of this release.
 Ports
 -----
 
-==========  =========  ======================================================================
-port        direction  function
-==========  =========  ======================================================================
-VDD, VSS    supply     1.62 to 1.98 V, 1.5 mW at 1.8 V and 27 C
-CLK         in         converter clock, 2.1 MHz; only its rising edges are used
-RST_N       in         reset, active low; it may be released as soon as VDD is final
-F1, F8      out        force lines, 10 and 80 uA into the two PNP arrays' emitters
-S1, S8      in         sense lines from the same emitters
-OUTP, OUTN  out        differential output, 8 (kT/q) ln 8, common mode VDD/2
-==========  =========  ======================================================================
+==========  =========  ==============================  ============================================
+port        direction  levels                          function
+==========  =========  ==============================  ============================================
+VDD, VSS    supply     1.62 to 1.98 V                  1.5 mW at 1.8 V and 27 C
+CLK         in         0 and VDD                       converter clock, 2.1 MHz; only its rising
+                                                       edges are used
+RST_N       in         0 and VDD                       reset, active low; it may be released as
+                                                       soon as VDD is final
+F1, F8      out        the emitters, up to 0.83 V      force lines, 10 and 80 uA at tt into the two
+                                                       PNP arrays' emitters
+S1, S8      in         the emitters, up to 0.83 V      sense lines from the same emitters
+OUTP, OUTN  out        VDD/2, plus or minus half the   differential output, 8 (kT/q) ln 8
+                       output (167 to 287 mV)
+==========  =========  ==============================  ============================================
+
+CLK and RST_N are read by the timing logic, the kit's sky130_fd_sc_hd cells on VDD. The benches
+drive them rail to rail through 100 Ohm and 1 kOhm with 1 ns edges, and the logic's model reads
+them at 0.8 V. The emitters are highest at -40 C, 0.79 V on E1 and 0.83 V on E8 at ss_cold and
+ff_hot (pair bench, schematic). The mirror's currents move with the bias block's, from 8.1 and
+64.8 uA at ss_cold to 11.5 and 91.8 uA at ff_hot at -40 C, and their ratio stays at 8 within 0.1%.
 
 Timing
 ------
@@ -56,12 +66,36 @@ Connecting the PNP arrays
 
 The cell ``pnp_pair`` holds both arrays, 24 pnp_05v5_W3p40L3p40 units per side in common centroid,
 with bases and collectors on VSS. Place it at the hot spot and run four lines to it. F1 and F8 carry
-the bias current to the emitters E1 and E8, and S1 and S8 read the emitters back at the array. The
-sense lines carry no DC current, so the force lines' resistance drops out of the reading. The
+the bias current to the emitters E1 and E8, and S1 and S8 read the emitters back at the array. While
+the channel chops, the sense lines carry no DC current, so the force lines' resistance drops out of
+the reading. In hold both chopper phases are on and tie S1 to S8, so a current flows from E8 to E1
+through both sense lines until hold ends, and the reading starts after that. The
 chopper draws about 13 nA from each sense line as it swings its input capacitors (the model bench's
 preamplifier run at tt). That pulls the lines' average down by about 0.08% (the model at tt), but the lines recover within tens of nanoseconds, long before
-the capacitors take their charge, so the reading does not see it. The benches assume 50 Ohm and
-1 pF on each force line, 100 Ohm and 1 pF on each sense line, and 2 pF on each output.
+the capacitors take their charge, so the reading does not see it.
+
+The lines and the load that the benches hold are the largest that this release covers:
+
+=====================  ==================  ==========================================================
+connection             largest             covered by
+=====================  ==================  ==========================================================
+each force line        50 Ohm, 1 pF        every whole-channel bench
+each sense line        1 kOhm, 1 pF        step and deadband benches (the others use 100 Ohm)
+each output            2 pF                every whole-channel bench
+=====================  ==================  ==========================================================
+
+With 1 kOhm sense lines the deadband settling misses its 3 mV at ff_hot and ff_hot_1v62 (see
+Electrical characteristics), because the input pole of the arrays, the lines and Cin is slower than
+the preamplifier there.
+
+Drawn parts
+-----------
+
+This release draws the preamplifier core (``preamp_core``, 36004 um2 with its capacitor array,
+from the signoff run of signoff/preamp_core.toml) and checks it with DRC, LVS and extraction. The
+bias, the mirror, the PNP arrays, the switch drivers, the one-shot and the filter are schematics,
+and the timing logic has been taken through the kit's stock OpenROAD flow as a check of its own,
+not as a placed part of the channel.
 
 The two-point fit at -40 and 125 C removes the arrays' excess delta-VBE and the slope. What is left
 at 27 and 85 C is the bow of the arrays (about 0.1 K, the temperature bench's pair part) and the

@@ -512,6 +512,42 @@ Time before the bias pulse at fast corners (attempt 1)
    Meeting both needs a plate short whose length spreads less over the corners than an RC delay,
    or an input pole faster than the loop, as R5 of the design review asks.
 
+Supply ripple ahead of the chopper
+   The ripple row first used one sine in phase with CLK, which moved the output by 68 uV (0.048 K).
+   A sine 90 deg later moved it by 14 uV, and a 30%-duty square of 100 mV peak to peak, whose
+   fundamental is about the same 50 mV, by 193 uV, past the 0.1 K of the specification. The model's
+   converter residue followed only the supply's path into the core behind the chopper, where equal
+   deadband widths cancel it, and read 0.9 mK. An ``.ac`` run of the whole signal path in each
+   static phase, with the supply rippled in one group of blocks at a time
+   (``benches/ripple_path.sp``, tt, extracted core), found the path. The preamplifier's virtual
+   grounds follow VDD with 77 mV/V of common mode at 2.1 MHz, and that common mode drives equal
+   currents back through the two 2 pF input capacitors into the sense lines. The 10 uA emitter has
+   about eight times the source impedance of the 80 uA one, so the plates see 8.5 and 1.5 mV/V, a
+   differential ripple of 7.8 mV/V at 2.1 MHz on S8 - S1 that rises with frequency. It enters ahead
+   of the input chopper, so chopping and demodulating multiply it by the pass window, whose line at
+   2.1 MHz is about 0.024, and equal widths do not cancel it. Of the model's shift the core's path
+   through Cin gives 200 uV for the square and 149 uV for the sine at its worst phase, the drivers'
+   levels at the chopper's and the pass switch's gates 32 and 24 uV, the deadband widths (0.3 ns
+   shorter under the square, ``benches/ripple_oneshot.sp``) 12 and 9 uV, and the bias, the mirror
+   and the filter a few microvolts. The paths behind the chopper give 0.05 uV.
+
+   The ripple bench now takes the worse of the locked sine at the phase that the model finds worst
+   and the square, each against a quiet run, and it runs the model's paths itself. On transistors
+   the square moves the output by 247 uV (0.172 K) and the sine by 34 uV, and the model reads 245
+   and 157 uV (``signoff sim`` of ``ripple`` at tt, extracted core, before the logic's buffers). The
+   model holds the square but is 4.6 times too large for the sine, and its worst phase is about 23
+   deg off, which two more sine runs at other phases showed. A 5 ns step read 38 uV for the sine,
+   so the solver is not the cause. The square also moves the sense lines' average delta-VBE by 19
+   uV, where the sine moves it by 0.1 uV, which suggests that its 1 ns edges are rectified at the
+   emitters. Neither is resolved. The row and the model's agreement stand in signoff/pending, and
+   the fix belongs to the amplifier, a virtual-ground common mode that does not follow VDD.
+
+Short through the DC ties of the ripple path
+   The first ripple path deck copied the noise deck's 1 GH ties from the input plates to E1. With
+   the real PNP pair in place they shorted E8 to E1 through the closed chopper switches, and the
+   second phase read 0.048 V/V at the preamplifier's output against 0.0025 V/V in the first. The
+   ties are gone, because the chopper gives the plates their DC path.
+
 Crossed corners
 ---------------
 

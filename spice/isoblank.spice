@@ -10,5 +10,5 @@ xpre VDD VSS S1 S8 en1 en1_n en2 en2_n eq eq_n rb_en pass_on pass_n ibn_pre vcm_
 xoneshot VDD VSS ph1 ph2 hold ibn_osh pass oneshot
 * the filter takes the preamplifier outputs crossed, so that OUTP - OUTN rises with temperature
 xfilter VDD VSS outn_pre outp_pre ph1 ph2 ibn_flt vcm_out OUTP OUTN filter
-xtiming CLK RST_N ph1 ph2 bias_pulse hold timing_bridge
+xtiming VDD VSS CLK RST_N ph1 ph2 bias_pulse hold timing_buffered
 .ends isoblank

@@ -135,7 +135,7 @@ signoff/preamp_core.toml checks the drawn core alone, on its extracted netlist, 
 | CLK | in | converter clock, 2.1 MHz; only its rising edges are used |
 | RST_N | in | reset, active low; it may be released as soon as VDD is final |
 | F1, F8 | out | force lines, 10 and 80 uA into the two PNP arrays' emitters |
-| S1, S8 | in | sense lines from the same emitters; they carry no DC current |
+| S1, S8 | in | sense lines from the same emitters; they carry current only in hold, when both chopper phases tie them together |
 | OUTP, OUTN | out | differential output, 8 (kT/q) ln 8, common mode VDD/2 |
 
 A system ties F1 and S1 to E1 at the PNP array (and F8 and S8 to E8). The PNP arrays are the cell
@@ -205,24 +205,33 @@ upper row of transistors, and the nMOS, the chopper and the switches the lower o
 
 Every row of the specification has a bench in benches/, run by `signoff run signoff/isoblank.toml` at
 the four corners of signoff/isoblank.limits.toml (tt; ss at 1.62 V and -40 or 125 C; ff at 1.98 V and
-125 C), on the extracted preamplifier core and the other blocks' schematics. The temperature,
-mismatch, ripple and step benches are Python command benches that run the whole channel once for
-each condition, because ngspice's Icarus co-simulation does not survive a second transient in one
-session.
+125 C) and at the crossing ff_hot_1v62 (ff, 1.62 V, 125 C, low passives), where both amplifiers have
+the least loop gain. The rows run on the extracted preamplifier core and the other blocks'
+schematics. The temperature, mismatch, ripple, supply and step benches are Python command benches
+that run the whole channel once for each condition, because ngspice's Icarus co-simulation does not
+survive a second transient in one session.
 
 The whole-channel benches start from VDD = 0, release the reset as soon as the supply is final, and
-drive CLK and RST_N through a source resistance with 1 ns edges. The PNP arrays sit at the far end
-of force lines (50 Ohm, 1 pF) and sense lines (100 Ohm, 1 pF), and each output is loaded with 2 pF.
-The output is read at 250 us as its average over one chopping period, as a converter synchronous
-with the chopping clock would read it, and its ripple is printed beside it. Each reading also prints
-its last three chopping-period averages, and a post script extrapolates what is left of their change
-as a geometric tail; the settled rows hold that to 0.02 K. The function and step decks run ngspice
-at a relative tolerance of 3e-4, because at its default of 1e-3 the readings at ss wandered by up to
-57 uV from one chopping period to the next. The temperature bench prints, beside the error after the
-fit, the pair's part (from delta-VBE at the sense lines) and the electronics' part (from the output
-over delta-VBE), each after the same fit. The step bench runs the channel twice, once with the 3.6
-mV step at 170 us and once with it from power-up, and takes the worst instantaneous difference over
-one chopping period from 100 us after the step. ngspice has no periodic noise analysis and its
+drive CLK and RST_N through a source resistance with 1 ns edges. The timing logic's four outputs
+reach the analog blocks through the kit's sky130_fd_sc_hd__buf_2 on VDD, as the routed logic would
+drive them. The PNP arrays sit at the far end of force lines (50 Ohm, 1 pF) and sense lines (100 Ohm,
+1 pF, or 1 kOhm in the step and deadband benches), and each output is loaded with 2 pF. The output
+is read at 220 us as its average over one chopping period, as a converter synchronous with the
+chopping clock would read it, and its ripple is printed beside it. Each reading also prints its last
+three chopping-period averages, and the settled rows hold what their change leaves, extrapolated as
+a geometric tail, to 0.02 K. The decks run ngspice at a relative tolerance of 3e-4 and a largest step
+of 20 ns, which the design notes show against the earlier 5 ns and 250 us (CI time). The function
+bench's post script (benches/power_up.py) also times the first valid reading, the end of the first
+chopping period from which every period's average stays within 0.25 K of the settled one. The
+temperature bench prints, beside the error after the fit, the pair's part (from delta-VBE at the
+sense lines) and the electronics' part (from the output over delta-VBE), each after the same fit.
+The step bench runs the channel twice, once with the 3.6 mV step at 130 us and once with it from
+power-up, and takes the worst instantaneous difference over one chopping period from 100 us after
+the step. Both runs carry the last of the power-up's tail, the static run's 7% larger, so it cancels
+in the difference. The supply bench reads the settled output at 1.62 and 1.98 V with the corner's
+process and temperature, at tt and at ff_hot. The mismatch bench takes each sample's slope at the
+channel's output, from the preamplifier's chopped amplitude and the filter's static gain in a
+second deck with the same devices, so the same draw. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the noise row is an estimate from .noise with the model's
 folding.
 
