@@ -44,11 +44,12 @@ cln outn 0 2p
 .control
 save v(xpre.outp) v(xpre.outn) v(outp_pre) v(outn_pre) i(ve8) i(ve1) v(pass)
 save v(xfilter.dp) v(xfilter.dn) v(xfilter.yp) v(xfilter.yn)
-* a 1 ns step at the default truncation error integrates the 3 ns R_b pulse badly, so trtol is 1
+* The 3 ns R_b pulse needs trtol 1. With it a 5 ns largest step reads the chopped gain within 7 ppm
+* of a 1 ns step at tt.
 option trtol = 1
 * The filter's state moves the T network's current, so the run goes on until the filter has nearly
 * settled. At 45 us the deadband's share read -0.0078 against -0.0065 at 88 us.
-tran 1n 88u
+tran 5n 88u
 let output = v(xpre.outp) - v(xpre.outn)
 let passed = v(outp_pre) - v(outn_pre)
 * The output averaged over each of the last seven pass windows, in ppm of 4 x level, because echo

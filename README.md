@@ -180,7 +180,7 @@ starts from the midpoint of the chopped swing.
 | oneshot | cells/oneshot.sch | MIM ramp from the bias current against the same current's drop over R_t, 52 short res_high_po segments, so t_d = R_t C_t, with a latch that drives pass |
 | filter | cells/filter.sch | demodulator switches, a T network at the input and a fully differential multiple-feedback filter with one two-stage OTA and CMFB |
 | timing | rtl/timing.sv | modulo-20 counter, registered ph1, ph2, bias_pulse and hold |
-| isoblank | spice/isoblank.spice | the top level; the timing logic runs as its RTL in ngspice's d_cosim with Icarus, between bridges with 0.5 ns edges (spice/timing_bridge.spice) |
+| isoblank | spice/isoblank.spice | the top level; the timing logic runs as its RTL in ngspice's d_cosim with Icarus, between bridges, and drives the analog blocks through four of the kit's sky130_fd_sc_hd__buf_2 on VDD (spice/timing_bridge.spice) |
 
 The leaf cells are xschem schematics and are the sources, edited in xschem. Each sheet is placed by
 function with the signal from left to right, and every device carries the reason for its size beside
