@@ -5,12 +5,13 @@ import dataclasses
 import json
 import math
 import os
+import pathlib
 import sys
 
 import numpy
 
 from isoblank import measure, run
-from model import channel, noise, residue, response, window
+from model import capacitors, channel, noise, residue, response, window
 
 DECKS = "benches/model"
 LOOP_PREAMP = "benches/loop_preamp.sp"
@@ -33,11 +34,31 @@ def chopped_gain(figures):
     return 4 * measure.alternating_limit(samples)[0]
 
 
+def capacitor_array(header, netlist, folder, temp_c):
+    """Cin, Cfb and the plates' capacitance from an .ac run of the core's capacitors at the corner."""
+    place = pathlib.Path(folder)
+    place.mkdir(parents=True, exist_ok=True)
+    array = place / "array.spice"
+    array.write_text(capacitors.array_subcircuit(pathlib.Path(netlist).read_text()))
+    figures = block_run(f"{DECKS}/capacitors.sp", header, array, place,
+                        ["cin_ff", "cfb_ff", "plate_ff"], temp_c=temp_c)
+    for name, value in figures.items():
+        if value <= 0:
+            raise ValueError(f"{name} is not positive: {value:g}")
+    return figures
+
+
 def measure_blocks(header, netlist, folder, temp_c):
-    """Every block run that the model takes a parameter from, at temp_c."""
+    """Every block run that the model takes a parameter from, at temp_c.
+
+    Returns the factors and the figures that are not factors: the demodulator's node capacitances,
+    the array's capacitances and the chopped gain without the pulses.
+    """
     def block(name, names, params=None, bench=None):
         return block_run(bench or f"{DECKS}/{name}.sp", header, netlist, folder / name, names,
                          params=params, temp_c=temp_c)
+
+    array = capacitor_array(header, netlist, folder / "capacitors", temp_c)
 
     frontend = block("frontend", ["dvbe_uv", "r_sense1_ohm", "r_sense8_ohm"])
     dvbe = frontend["dvbe_uv"] * 1e-6
@@ -70,7 +91,7 @@ def measure_blocks(header, netlist, folder, temp_c):
         dvbe_open_v=dvbe,
         sense_resistance_ohm=frontend["r_sense1_ohm"] + frontend["r_sense8_ohm"],
         input_capacitance_f=channel.input_capacitance_f(load_a, dvbe),
-        capacitor_ratio=without / preamp_loop,
+        capacitor_ratio=array["cin_ff"] / array["cfb_ff"],
         preamp_loop=preamp_loop,
         pulse_factor=with_pulses / without,
         pass_factor=preamp["pass_factor"],
@@ -82,7 +103,7 @@ def measure_blocks(header, netlist, folder, temp_c):
         deadband_after_ph1_s=deadband["td_ph1_ns"] * 1e-9,
         deadband_after_ph2_s=deadband["td_ph2_ns"] * 1e-9,
     )
-    return factors, node
+    return factors, {**node, **array, "chopped_gain": without}
 
 
 def spectra(folder):
@@ -122,7 +143,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         whole = pool.submit(block_run, f"{DECKS}/channel.sp", header, netlist, folder / "channel",
                             CHANNEL_FIGURES)
-        factors, node = measure_blocks(header, netlist, folder, temp_c)
+        factors, blocks = measure_blocks(header, netlist, folder, temp_c)
         transistors = whole.result()
 
     (folder / "factors.json").write_text(json.dumps(dataclasses.asdict(factors), indent=1) + "\n")
@@ -140,20 +161,29 @@ def main():
                  "pulse_factor", "pass_factor", "filter_resistor_ratio", "filter_loop", "share",
                  "input_resistance_ohm", "blanked_fraction", "sense_average", "input_network"):
         print(f"{name} = {getattr(factors, name):.7g}")
+    print(f"cin_pf = {blocks['cin_ff'] * 1e-3:.6g}")
+    print(f"cfb_pf = {blocks['cfb_ff'] * 1e-3:.6g}")
+    predicted = channel.chopped_gain(factors)
+    error_pct = channel.chopped_gain_error_pct(predicted, blocks["chopped_gain"])
+    print(f"chopped_gain_model = {predicted:.6g}")
+    print(f"chopped_gain_transistors = {blocks['chopped_gain']:.6g}")
+    print(f"chopped_gain_error_pct = {error_pct:.4f}")
+    # the plates' capacitance from the emitters' current, and from the array without the switches
     print(f"input_capacitance_pf = {factors.input_capacitance_f * 1e12:.5g}")
+    print(f"plate_capacitance_pf = {blocks['plate_ff'] * 1e-3:.5g}")
     # The deadband's share as the demodulator's node capacitances alone would give it. With both
     # demodulator phases off the filter's inputs float, and at some corners its operating point moves
     # so far that the split of the capacitance says nothing, so it is then left out.
     print(f"blank_share = {factors.blank_share:.6g}")
-    if min(node["c_input_ff"], node["c_middle_ff"]) >= 0:
+    if min(blocks["c_input_ff"], blocks["c_middle_ff"]) >= 0:
         ratio = (1 - factors.share) * factors.input_network
-        estimate = channel.switched_node_share(node["c_input_ff"] * 1e-15,
-                                               node["c_middle_ff"] * 1e-15, ratio, factors.t_pass,
+        estimate = channel.switched_node_share(blocks["c_input_ff"] * 1e-15,
+                                               blocks["c_middle_ff"] * 1e-15, ratio, factors.t_pass,
                                                factors.r_ahead)
         print(f"blank_share_from_nodes = {estimate:.6g}")
     else:
         print("node capacitances unusable here: "
-              f"{node['c_input_ff']:.4g} fF ahead, {node['c_middle_ff']:.4g} fF behind")
+              f"{blocks['c_input_ff']:.4g} fF ahead, {blocks['c_middle_ff']:.4g} fF behind")
     print(f"model_output_mv = {model_v * 1e3:.5f}")
     print(f"channel_output_mv = {transistors['vout_mv']:.5f}")
     sampled = factors.dvbe_open_v / (transistors["dvbe_sampled_mv"] * 1e-3) - 1

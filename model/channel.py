@@ -23,20 +23,34 @@ def kelvin_per_volt():
     return 1.0 / (MIRROR_RATIO * BOLTZMANN / CHARGE * math.log(MIRROR_RATIO))
 
 
+def chopper_current_a(plate_capacitance_f, dvbe_v, f_chop=CHOPPING_HZ):
+    """I_L = C f_chop dVBE, the mean current that the chopper draws from each emitter.
+
+    At each phase edge the old phase opens and the plate short joins the two plates, which meet at
+    the midpoint of the two emitters. When the short opens, the new phase takes each plate from
+    there to the other emitter, so each emitter gives C dVBE/2 per edge, twice a period. C is the
+    charge that one plate takes per volt across the two plates: the plate's capacitance to the
+    virtual ground, the supplies and the switches, plus twice the capacitance between the plates,
+    because the short empties it and the new phase charges it to the full dVBE.
+    """
+    _positive(dvbe_v=dvbe_v, f_chop=f_chop)
+    if plate_capacitance_f < 0 or not math.isfinite(plate_capacitance_f):
+        raise ValueError("plate capacitance must be finite and not negative")
+    return plate_capacitance_f * f_chop * dvbe_v
+
+
 def input_capacitance_f(load_current_a, dvbe_v, f_chop=CHOPPING_HZ):
-    """C_in = I_L / (2 f_chop dVBE): each Cin swings by dVBE twice a period between the emitters."""
+    """C = I_L / (f_chop dVBE), the plate capacitance that the emitters' current shows."""
     _positive(dvbe_v=dvbe_v, f_chop=f_chop)
     if not math.isfinite(load_current_a):
         raise ValueError("load current is not finite")
-    return abs(load_current_a) / (2 * f_chop * dvbe_v)
+    return abs(load_current_a) / (f_chop * dvbe_v)
 
 
-def chopper_loading(c_in_f, sense_resistance_ohm, f_chop=CHOPPING_HZ):
-    """1 - 2 C_in f_chop (r_1 + r_8): the chopper draws I_L = 2 C_in f_chop dVBE through both emitters."""
+def chopper_loading(plate_capacitance_f, sense_resistance_ohm, f_chop=CHOPPING_HZ):
+    """1 - C f_chop (r_1 + r_8): I_L through both sense lines lowers their difference by I_L (r_1 + r_8)."""
     _positive(sense_resistance_ohm=sense_resistance_ohm, f_chop=f_chop)
-    if c_in_f < 0 or not math.isfinite(c_in_f):
-        raise ValueError("input capacitance must be finite and not negative")
-    return 1 - 2 * c_in_f * f_chop * sense_resistance_ohm
+    return 1 - chopper_current_a(plate_capacitance_f, 1.0, f_chop) * sense_resistance_ohm
 
 
 def input_network_factor(t_pass, t_half, r_ahead, r_behind, blank_share=0.0):
@@ -131,9 +145,26 @@ def sense_average_v(factors):
     return factors.dvbe_open_v * factors.sense_average
 
 
+def chopped_gain(factors):
+    """(Cin/Cfb) (1 + 1/(A beta))^-1, the preamplifier's chopped gain without the bias pulses.
+
+    Cin/Cfb is the capacitor array's, and the loop factor carries the virtual ground's own
+    capacitance through beta, so that capacitance appears only there.
+    """
+    return factors.capacitor_ratio * factors.preamp_loop
+
+
+def chopped_gain_error_pct(predicted, measured):
+    """Model against transistors on the chopped gain, in percent, signed."""
+    for value in (predicted, measured):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"chopped gain must be positive and finite: {value!r}")
+    return 100 * (predicted / measured - 1)
+
+
 def preamp_gain(factors):
     """(Cin / Cfb) (1 + 1/(A beta))^-1 (1 + x/2), the last as the pulses' measured factor."""
-    return factors.capacitor_ratio * factors.preamp_loop * factors.pulse_factor
+    return chopped_gain(factors) * factors.pulse_factor
 
 
 def filter_gain(factors):

@@ -45,3 +45,40 @@ def test_response_function_holds_below_its_range_and_conjugates_negative_frequen
     assert at(numpy.array([-100.0]))[0] == pytest.approx(1.0 + 1.0j)
     with pytest.raises(ValueError):
         at(numpy.array([1e3]))
+
+
+CORE = """.subckt preamp_core VDD VSS S1 S8 OUTP_PRE OUTN_PRE
+C1 cinp vgp 2p
+C2 cinn vgn 2p
+C3 vgp outn 0.5p
+C4 vgn outp 0.5p
+C5 cinp VSS 100f
+C6 cinn VSS 100f
+.ends
+"""
+
+
+def test_capacitor_array_from_the_netlist(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE)
+    figures = channel_model.capacitor_array(header, netlist, tmp_path / "capacitors", 27.0)
+    assert figures["cin_ff"] == pytest.approx(2000.0, rel=1e-6)
+    assert figures["cfb_ff"] == pytest.approx(500.0, rel=1e-6)
+    assert figures["plate_ff"] == pytest.approx(2100.0, rel=1e-6)
+    assert (tmp_path / "capacitors" / "array.spice").read_text().startswith(".subckt preamp_core_array")
+
+
+def test_capacitor_array_refuses_a_core_without_feedback_or_a_bad_figure(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CORE.replace("C3 vgp outn 0.5p\nC4 vgn outp 0.5p\n", ""))
+    with pytest.raises(ValueError, match="outp, outn"):
+        channel_model.capacitor_array(header, netlist, tmp_path / "capacitors", 27.0)
+    netlist.write_text(CORE)
+    monkeypatch.setattr(channel_model, "block_run",
+                        lambda *_, **__: {"cin_ff": 2000.0, "cfb_ff": -500.0, "plate_ff": 2100.0})
+    with pytest.raises(ValueError, match="cfb_ff"):
+        channel_model.capacitor_array(header, netlist, tmp_path / "capacitors", 27.0)

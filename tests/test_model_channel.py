@@ -23,10 +23,24 @@ def test_ideal_output_is_8_kt_over_q_ln_8():
     assert channel.kelvin_per_volt() == pytest.approx(1 / 1.4334e-3, rel=1e-3)
 
 
+def test_chopper_current_with_the_plate_short():
+    # each emitter gives 2 pF x 25 mV at each of two edges a period: 10.5 nA
+    assert channel.chopper_current_a(2e-12, 0.05) == pytest.approx(10.5e-9, rel=1e-12)
+    assert channel.chopper_current_a(2e-12, 0.05, f_chop=210e3) == pytest.approx(21e-9, rel=1e-12)
+    with pytest.raises(ValueError):
+        channel.chopper_current_a(-1e-12, 0.05)
+    with pytest.raises(ValueError):
+        channel.chopper_current_a(2e-12, 0.0)
+
+
 def test_input_capacitance_from_the_chopper_current():
-    # 2 pF swung by 50 mV twice a period draws 21 nA
-    assert channel.input_capacitance_f(21e-9, 0.05) == pytest.approx(2e-12, rel=1e-3)
-    assert channel.input_capacitance_f(-21e-9, 0.05) == pytest.approx(2e-12, rel=1e-3)
+    assert channel.input_capacitance_f(10.5e-9, 0.05) == pytest.approx(2e-12, rel=1e-12)
+    assert channel.input_capacitance_f(-10.5e-9, 0.05) == pytest.approx(2e-12, rel=1e-12)
+    # the chopped run at tt: 13.09 nA from each emitter at 54.49 mV
+    assert channel.input_capacitance_f(13.0938e-9, 0.0544888) == pytest.approx(2.2885e-12, rel=1e-4)
+    for load in (0.0, 13e-9, -13e-9):
+        c = channel.input_capacitance_f(load, 0.0544888)
+        assert channel.chopper_current_a(c, 0.0544888) == pytest.approx(abs(load), rel=1e-12)
     with pytest.raises(ValueError):
         channel.input_capacitance_f(21e-9, 0.0)
     with pytest.raises(ValueError):
@@ -34,12 +48,29 @@ def test_input_capacitance_from_the_chopper_current():
 
 
 def test_chopper_loading_of_the_sense_average():
-    # 2 x 2 pF x 105 kHz x 3 kOhm
-    assert channel.chopper_loading(2e-12, 3000.0) == pytest.approx(1 - 1.26e-3, abs=1e-7)
+    # 2 pF x 105 kHz x 3 kOhm
+    assert channel.chopper_loading(2e-12, 3000.0) == pytest.approx(1 - 6.3e-4, abs=1e-9)
     with pytest.raises(ValueError):
         channel.chopper_loading(-1e-12, 3000.0)
     with pytest.raises(ValueError):
         channel.chopper_loading(1e-12, 0.0)
+
+
+def test_chopped_gain_from_the_capacitors_and_the_loop():
+    chosen = factors(capacitor_ratio=3.9920, preamp_loop=0.997087)
+    assert channel.chopped_gain(chosen) == pytest.approx(3.98037, rel=1e-5)
+    # the pulses' factor is not in the chopped gain
+    assert channel.preamp_gain(chosen) == pytest.approx(3.98037 * 1.01, rel=1e-5)
+
+
+def test_chopped_gain_error_keeps_its_sign():
+    assert channel.chopped_gain_error_pct(4.004, 4.0) == pytest.approx(0.1, rel=1e-9)
+    assert channel.chopped_gain_error_pct(4.0, 4.004) == pytest.approx(-0.0999, rel=1e-3)
+    for bad in (0.0, -4.0, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            channel.chopped_gain_error_pct(bad, 4.0)
+        with pytest.raises(ValueError):
+            channel.chopped_gain_error_pct(4.0, bad)
 
 
 def test_input_network_without_deadband_or_nodes_is_one():
@@ -91,7 +122,7 @@ def test_output_is_the_product_of_every_factor():
     assert split["preamp_gain"] * split["filter_gain"] * chosen.dvbe_open_v == pytest.approx(
         expected, rel=1e-12)
     # the sense lines' average carries the chopper's charge and the sampled value does not
-    assert split["dvbe_v"] == pytest.approx(0.05 * (1 - 2 * 1e-12 * 105e3 * 3000), rel=1e-12)
+    assert split["dvbe_v"] == pytest.approx(0.05 * (1 - 1e-12 * 105e3 * 3000), rel=1e-12)
     assert channel.frontend_v(chosen) == 0.05
 
 
