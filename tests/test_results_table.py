@@ -173,3 +173,24 @@ def test_a_label_without_its_bench_is_refused():
     with pytest.raises(SystemExit):
         results_table.main(["results_table.py", "signoff/isoblank.toml", "build", "signoff/pending",
                             "schematic", "model"])
+
+
+def crossing_table(held):
+    config = results_table.read_config("tests/cases/results/crossing.toml", ROOT)
+    corners = results_table.read_corners("tests/cases/results/crossing.toml", ROOT)
+    found = results_table.read_values(CASES / "crossing_values.csv")
+    return rows_of(results_table.table(config, found, held, "extracted", corners))
+
+
+def test_a_crossing_with_no_value_misses_in_the_other_column():
+    settled = crossing_table({"settled"})["settled"]
+    assert settled[2:6] == ["0.0001", "0.0002", "0.0003", "0.0004"]
+    assert settled[6] == "no value * (ff_hot_1v62)"
+    assert settled[-1] == "missed, pending |"
+    assert crossing_table(set())["settled"][-1] == "missed |"
+
+
+def test_a_crossing_with_a_value_is_shown_with_its_name():
+    error = crossing_table({"settled"})["error"]
+    assert error[6] == "0.31 (ff_hot_1v62)"
+    assert error[-1] == "met |"

@@ -131,12 +131,15 @@ def table(config, values, pending, label, corners=LOCKED_CORNERS, labels=None):
             continue
         # a corner that the row runs at but that left no finite figure, such as an unbounded tail
         expected = spec.get("corners", corners)
-        absent = [c for c in LOCKED_CORNERS if c in expected and c not in found]
+        absent = [c for c in expected if c not in found]
         columns = [cell(spec, found[c]) if c in found else "no value *" if c in absent else ""
                    for c in LOCKED_CORNERS]
         others = {c: v for c, v in found.items() if c not in LOCKED_CORNERS}
+        absent_others = [c for c in absent if c not in LOCKED_CORNERS]
         other = ""
-        if others:
+        if absent_others:
+            other = f"no value * ({', '.join(absent_others)})"
+        elif others:
             corner = next(c for c, v in others.items() if v == worst(spec, others.values()))
             other = f"{cell(spec, others[corner])} ({corner})"
         missed = bool(absent) or any(misses(spec, v) for v in found.values())
