@@ -669,8 +669,9 @@ and each factor has its own block run:
 factor                        name in the model       block run
 ============================  ======================  ==============================================
 dVBE_open                     ``dvbe_open_v``         front end with its force and sense lines, op
-Cin/Cfb                       ``capacitor_ratio``     preamplifier chopped gain without the pulses,
-                                                      over its loop factor
+Cin/Cfb                       ``capacitor_ratio``     the core's capacitors as the netlist holds
+                                                      them, MIM units and wiring, in an ``.ac`` run
+                                                      (``benches/model/capacitors.sp``)
 (1 + 1/(A beta))^-1           ``preamp_loop``         ``loop_preamp`` at 100 Hz with the chopped level
 1 + x/2                       ``pulse_factor``        preamplifier chopped gain with over without
                                                       the bias pulses
@@ -686,10 +687,18 @@ width and delay, with the real filter as its load, and averages the output over 
 The filter's input network is a T with its capacitor between R1 (with the switches) and R4, so over
 a half period the charge through R1 while passing, (v - V_T) (t_pass/R1)(1 + b), equals what R4
 takes, V_T t_half/R4. The deadband share b is the charge that R1 carries in the deadband against
-what it carries while passing, and n is V_T/v over R4/(R1 + R4). The chopper's charge, 2 C_in f_chop
-dVBE from each emitter, pulls the sense lines' average down by 2 C_in f_chop (r_1 + r_8), but the
-lines recover within a few r C, long before Cin takes its charge, so the model carries that loading
-only in the average that a meter on the sense lines would read.
+what it carries while passing, and n is V_T/v over R4/(R1 + R4). At each edge the plate short
+brings both plates to the emitters' midpoint, so the chopper draws C f_chop dVBE from each emitter,
+where C is a plate's capacitance with twice the capacitance between the plates. That pulls the
+sense lines' average down by C f_chop (r_1 + r_8), but the lines recover within a few r C, long
+before Cin takes its charge, so the model carries that loading only in the average that a meter
+on the sense lines would read.
+
+The bench predicts the preamplifier's chopped gain without the pulses, (Cin/Cfb)(1 + 1/(A beta))^-1,
+and prints it against the chopped run as ``chopped_gain_error_pct``, which the row
+``model_chopped_gain`` holds to 0.1% at 27 C. The virtual grounds' capacitance to ground and to the
+OTA's own nodes enters only through beta in the loop factor, so the array's Cin and Cfb are the
+capacitances across the input and feedback paths, less the couplings to the other side.
 
 The noise at the output is
 
@@ -717,6 +726,22 @@ Chopper loading taken as a gain factor
    channel at tt. Its front end then agreed with the sense lines' average, but the preamplifier
    seemed 0.1% weak. The sense lines sampled 2 ns before each phase edge read the open delta-VBE
    within 1 uV, so the loading now enters only the average (see above).
+
+Loop factors that cancelled
+   The model took Cin/Cfb as the chopped gain over the loop factor, so its preamplifier gain
+   matched the chopped run by construction, and the gain equations went untested. Cin/Cfb now
+   comes from an ``.ac`` run of the core's capacitors, and the predicted chopped gain meets the
+   chopped run within 0.009% at 27 C at tt, ss_cold and ff_hot (``signoff sim`` of ``model`` at tt
+   and ss_cold, and the ff_hot bench's block runs read by hand after its run was stopped; extracted
+   core). The drawn units' ratio of 4 would read 0.17 to 0.24% high. At ff_hot and 125 C the
+   prediction reads 0.054% low, because the chopped run's 1/(A beta) is 14% below the loop bench's
+   there, which is not explained yet.
+
+Chopper loading from before the plate short
+   The input capacitance from the emitters' current read 1.14 pF at tt, because the equation had
+   each plate swing the whole dVBE at each edge. With the plate short each plate starts from the
+   midpoint, and each emitter gives C dVBE/2 per edge. It reads 2.29 pF, against 2.28 pF for the
+   plates from the array.
 
 Preamplifier read at the end of the half period
    With the end samples the model's filter gain was 0.18% above the channel's. A whole-channel run
