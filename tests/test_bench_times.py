@@ -10,10 +10,10 @@ bench_times = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench_times)
 
 
-def make_run(spec_folder, bench, corner, start, end):
+def make_run(spec_folder, bench, corner, start, end, command_name="run.log.cmd"):
     folder = spec_folder / bench / corner
     folder.mkdir(parents=True)
-    command, log = folder / "run.log.cmd", folder / "run.log"
+    command, log = folder / command_name, folder / "run.log"
     command.write_text("ngspice -b run.sp\n")
     log.write_text("done\n")
     os.utime(command, (start, start))
@@ -29,6 +29,16 @@ def test_busy_time_and_span_of_overlapping_runs(tmp_path):
     # busy 10 + 20 minutes, span 1000 s to 2500 s, longest run 20 minutes
     assert rows[0] == ("function", 2, pytest.approx(30.0), pytest.approx(25.0), pytest.approx(20.0))
     assert rows[1] == ("power", 1, pytest.approx(1.0), pytest.approx(1.0), pytest.approx(1.0))
+
+
+def test_a_command_bench_is_timed_from_its_own_command_file(tmp_path):
+    spec_folder = tmp_path / "spec"
+    make_run(spec_folder, "temperature", "tt", 100, 1300, command_name="command.log.cmd")
+    rows = bench_times.summary(bench_times.run_times(spec_folder))
+    assert rows == [("temperature", 1, pytest.approx(20.0), pytest.approx(20.0), pytest.approx(20.0))]
+    (spec_folder / "temperature" / "tt" / "run.log.cmd").write_text("both\n")
+    with pytest.raises(ValueError):
+        bench_times.run_times(spec_folder)
 
 
 def test_the_longer_bench_comes_first_whatever_the_order_of_names(tmp_path):

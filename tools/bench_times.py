@@ -1,8 +1,8 @@
 """Time of each bench in a signoff run, from the start and end of its runs' own files.
 
 signoff's report gives a time for each check but not for each bench, so each run folder under
-spec/BENCH/ is timed from its command file (written when the run starts) to the newest file in it
-(the log written as it ends). The busy time adds up every run's length; the span runs from the
+spec/BENCH/ is timed from its command file (run.log.cmd for a deck, command.log.cmd for a command
+bench, written when the run starts) to the newest file in it (the log written as it ends). The busy time adds up every run's length; the span runs from the
 bench's first start to its last end.
 """
 
@@ -16,9 +16,11 @@ def run_times(spec_folder):
     for bench in sorted(p for p in pathlib.Path(spec_folder).iterdir() if p.is_dir()):
         runs = []
         for folder in sorted(p for p in bench.iterdir() if p.is_dir()):
-            command = folder / "run.log.cmd"
-            if not command.is_file():
-                raise ValueError(f"{folder} has no run.log.cmd")
+            commands = [folder / name for name in ("run.log.cmd", "command.log.cmd")
+                        if (folder / name).is_file()]
+            if len(commands) != 1:
+                raise ValueError(f"{folder} has no single run.log.cmd or command.log.cmd")
+            command = commands[0]
             files = [p for p in folder.rglob("*") if p.is_file()]
             start = command.stat().st_mtime
             end = max(p.stat().st_mtime for p in files)
