@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlist rtl logic flow model_records datasheet_plots layout extracted layout_plot results test channel signoff headroom crossings clean
+.PHONY: all netlist rtl logic flow model_records datasheet_plots layout extracted layout_plot results test channel signoff range headroom crossings clean
 
 all: netlist rtl layout extracted
 
@@ -89,6 +89,11 @@ channel: all
 
 signoff: all
 	signoff run signoff/isoblank.toml
+
+# Every whole-channel row at the crossing ff_hot_1v62 as well, and the supply bench, which CI has no
+# room for. The report is in build/signoff/range.
+range: all
+	signoff run benches/range.toml
 
 # The listing names devices, which signoff keeps only for a schematic run. signoff sim exits 0
 # even when a deck prints nothing, so each bench's main figure is looked for in its output.

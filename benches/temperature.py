@@ -16,7 +16,7 @@ def reading_at(temp_c, header, netlist, folder):
 
 def main():
     header, netlist, folder = run.signoff_files()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(TEMPS_C)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         jobs = {temp: pool.submit(reading_at, temp, header, netlist, folder) for temp in TEMPS_C}
         readings = {temp: job.result() for temp, job in jobs.items()}
     outputs = {temp: readings[temp]["vout_mv"] * 1e-3 for temp in TEMPS_C}

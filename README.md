@@ -205,11 +205,12 @@ upper row of transistors, and the nMOS, the chopper and the switches the lower o
 
 Every row of the specification has a bench in benches/, run by `signoff run signoff/isoblank.toml` at
 the four corners of signoff/isoblank.limits.toml (tt; ss at 1.62 V and -40 or 125 C; ff at 1.98 V and
-125 C) and at the crossing ff_hot_1v62 (ff, 1.62 V, 125 C, low passives), where both amplifiers have
-the least loop gain. The rows run on the extracted preamplifier core and the other blocks'
-schematics. The temperature, mismatch, ripple, supply and step benches are Python command benches
-that run the whole channel once for each condition, because ngspice's Icarus co-simulation does not
-survive a second transient in one session.
+125 C), on the extracted preamplifier core and the other blocks' schematics. `make range` runs
+benches/range.toml, which adds the crossing ff_hot_1v62 (ff, 1.62 V, 125 C, low passives), where both
+amplifiers have the least loop gain, and the supply bench. CI has no room for it. The temperature,
+mismatch, ripple, supply and step benches are Python command benches that run the whole channel once
+for each condition, because ngspice's Icarus co-simulation does not survive a second transient in one
+session.
 
 The whole-channel benches start from VDD = 0, release the reset as soon as the supply is final, and
 drive CLK and RST_N through a source resistance with 1 ns edges. The timing logic's four outputs
