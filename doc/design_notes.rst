@@ -466,6 +466,18 @@ Readings that wander at ss (attempts 1 and 2)
    1e-4 left the time points unchanged, and KLU in place of the default solver was 17% faster in
    hold but slower once the channel ran, so neither was kept.
 
+Readings that wander at ss (attempt 3)
+   With the whole-channel decks at a 20 ns step and 220 us (see CI time), the readings at ss came
+   within 0.005 K of the 5 ns, 250 us runs, but the last three chopping-period averages moved by
+   microvolts with no shrinking pattern. At ss and -40 C they read 332.9367, 332.9357 and
+   332.9373 mV, changes of -1.0 and +1.6 uV, and the step bench's static run at ss_hot read
+   597.1431, 597.1444 and 597.1465 mV at 240 us (clean-clone CI on f31bfc4, extracted core). The
+   first is past the settling estimate's 1 uV resolution without a geometric ratio, and the second
+   still creeps, so the estimate has no bound and ``settled_temperature``, ``settled_function`` and
+   ``settled_step`` miss at ss, where they were met at 5 ns. Each change is under 0.0015 K against
+   the rows' 0.02 K, but the estimate cannot tell them from a tail. A finer step brings back the
+   CI time that this one saved, so the rows stand in signoff/pending.
+
 Noise (attempts 1 and 2)
    The model reads 0.048 K rms from 10 Hz to 10 kHz at tt on the extracted core, against 0.04 K.
    The preamplifier's part is 0.042 K, the front end's 0.018 K and the filter's 0.015 K

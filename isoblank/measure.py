@@ -146,24 +146,8 @@ def unsettled_k(figures, prefix="vout_mv"):
 
 def read_waveform(path):
     """Times and values from ngspice's wrdata with one scale: two numbers a line, rising time."""
-    times, values = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            words = line.split()
-            if not words:
-                continue
-            if len(words) != 2:
-                raise ValueError(f"{path}:{number}: expected time and value")
-            time, value = (float(word) for word in words)
-            if not (math.isfinite(time) and math.isfinite(value)):
-                raise ValueError(f"{path}:{number}: not finite")
-            if times and time < times[-1]:
-                raise ValueError(f"{path}:{number}: time runs backwards")
-            times.append(time)
-            values.append(value)
-    if len(times) < 2:
-        raise ValueError(f"{path}: no waveform")
-    return times, values
+    times, columns = read_columns(path, ["value"])
+    return times, columns["value"]
 
 
 def _interpolate(times, values, at):
