@@ -51,11 +51,12 @@ CLK                                 2.1 MHz (476.2 ns)
 chopping frequency                  105 kHz, ph1 and ph2 ten CLK each
 hold after RST_N rises              48.5 us
 deadband t_d after each phase edge  128 ns at tt, 96 to 168 ns over the corners and crossings
-output settled after power-up       within 0.02 K of its final value at 250 us at every corner
+first valid reading after RST_N     143.8 us at tt, within 0.25 K of the settled output for good
 ==================================  ===========================================================
 
-The hold, the widths of the deadband and the settling come from the function, oneshot and settled
-rows of the clean-clone CI run on 5c56903.
+The hold and the widths of the deadband come from the function and oneshot rows of the clean-clone
+CI run on 5c56903, and the first valid reading from the function bench in the clean-clone run on
+f31bfc4.
 
 The output should be read as its average over one chopping period (9.524 us), as a converter
 synchronous with the chopping clock would read it. Its ripple is a few hundred microvolts peak to
@@ -69,7 +70,8 @@ with bases and collectors on VSS. Place it at the hot spot and run four lines to
 the bias current to the emitters E1 and E8, and S1 and S8 read the emitters back at the array. While
 the channel chops, the sense lines carry no DC current, so the force lines' resistance drops out of
 the reading. In hold both chopper phases are on and tie S1 to S8, so a current flows from E8 to E1
-through both sense lines until hold ends, and the reading starts after that. The
+through both sense lines until hold ends (27 uA at tt, against 12 nA while the channel chops, from
+the function bench in the run on f31bfc4), and the reading starts after that. The
 chopper draws about 13 nA from each sense line as it swings its input capacitors (the model bench's
 preamplifier run at tt). That pulls the lines' average down by about 0.08% (the model at tt), but the lines recover within tens of nanoseconds, long before
 the capacitors take their charge, so the reading does not see it.
@@ -122,53 +124,53 @@ preamplifier core and the schematics of the other blocks. The source column name
      - source
    * - error at 27 and 85 C after the two-point fit
      - at most 0.5 K
-     - 0.054 K
-     - 0.067 K
-     - 0.067 K
-     - 0.067 K
-     - temperature bench, CI on 5c56903
+     - 0.050 K
+     - 0.065 K
+     - 0.065 K
+     - 0.064 K
+     - temperature bench, CI on f31bfc4
    * - slope spread, 3 sigma of 30 seeds
      - at most 1.0 %
-     - 0.60 %
+     - 0.85 %
      -
      -
      -
-     - mismatch bench, CI on 5c56903
-   * - preamplifier settling at the end of the deadband
+     - mismatch bench at the output, CI on f31bfc4
+   * - preamplifier settling at the end of the deadband, 1 kOhm sense lines
      - at most 3 mV
-     - 0.31 mV
-     - 0.22 mV
-     - 2.36 mV
-     - 1.91 mV
-     - deadband bench, CI on 5c56903
+     - 0.92 mV
+     - 1.27 mV
+     - 3.87 mV (missed)
+     - 3.58 mV (missed)
+     - deadband bench, CI on f31bfc4
    * - output error 100 us after a 20 K step
      - at most 0.25 K
-     - 0.001 K
+     - 0.004 K
      - 0.017 K
      - 0.034 K
-     - 0.004 K
-     - step bench, CI on 5c56903
+     - 0.003 K
+     - step bench, CI on f31bfc4
    * - output noise, 10 Hz to 10 kHz
      - at most 0.04 K rms
      - 0.048 K (missed)
      -
      -
      -
-     - model (``.noise`` of each block, folded), CI on 5c56903
-   * - output shift under 50 mV of 2.1 MHz supply ripple
+     - model (``.noise`` of each block, folded), CI on f31bfc4
+   * - output shift under 2.1 MHz supply ripple, the worse of a 50 mV sine and a 30%-duty square
      - at most 0.1 K
-     - 0.048 K
+     - 0.173 K (missed)
      -
      -
      -
-     - ripple bench, CI on 5c56903
+     - ripple bench, CI on f31bfc4
    * - supply power
      - at most 4.0 mW
      - 1.53 mW
      -
      -
      -
-     - power bench, CI on 5c56903
+     - power bench, CI on f31bfc4
    * - gain against 8 (kT/q) ln 8, untrimmed
      - -3 to 3 % at tt, -6 to 6 %
      - +0.003 %
@@ -178,53 +180,54 @@ preamplifier core and the schematics of the other blocks. The source column name
      - function bench, CI on 5c56903
    * - preamplifier phase margin, worst state
      - at least 60 deg
-     - 74.3 deg
-     - 77.7 deg
-     - 74.8 deg
-     - 71.3 deg
-     - loop_preamp, CI on 5c56903
+     - 74.4 deg
+     - 75.5 deg
+     - 75.1 deg
+     - 72.9 deg
+     - loop_preamp on the bias block, CI on f31bfc4
    * - preamplifier common-mode phase margin
      - at least 45 deg
-     - 62.5 deg
-     - 66.9 deg
-     - 66.0 deg
-     - 59.1 deg
-     - loop_preamp, CI on 5c56903
+     - 62.7 deg
+     - 64.5 deg
+     - 66.4 deg
+     - 61.3 deg
+     - loop_preamp on the bias block, CI on f31bfc4
    * - filter phase margin
      - at least 55 deg
      - 68.8 deg
      - 74.1 deg
      - 71.6 deg
      - 61.2 deg
-     - loop_filter, CI on 5c56903
+     - loop_filter, CI on f31bfc4
    * - filter common-mode phase margin
      - at least 45 deg
      - 105.7 deg
      - 121.8 deg
      - 116.4 deg
      - 92.0 deg
-     - loop_filter, CI on 5c56903
+     - loop_filter, CI on f31bfc4
    * - bias start-up
      - at most 20 us
      - 1.45 us
      - 2.17 us
      - 2.53 us
      - 1.06 us
-     - startup bench, CI on 5c56903
+     - startup bench, CI on f31bfc4
    * - model against transistors at 27 C
      - at most 0.2 K
-     - 0.030 K
-     - 0.000 K
-     - 0.000 K
-     - 0.081 K
-     - model bench at 27 C, CI on 5c56903
-   * - converter residue at the output, widths 5 ns apart
-     - none
-     - 0.9 mK
+     - 0.028 K
+     - 0.012 K
+     - 0.012 K
+     - 0.084 K
+     - model bench at 27 C with Cin/Cfb from the capacitors: tt from CI on f31bfc4, ss from
+       ``signoff sim`` of the bench, ff_hot from the bench's block runs read by hand
+   * - model's ripple shift, square and sine at its worst phase
+     - within 30% or 10 uV of the transistors'
+     - 245 and -157 uV (missed)
      -
      -
      -
-     - model record at tt (``make model_records``)
+     - ripple bench's model, CI on f31bfc4
    * - timing logic: bench failures, unknowns after reset
      - 0, 0
      - 0, 0
@@ -241,8 +244,10 @@ preamplifier core and the schematics of the other blocks. The source column name
      - OpenROAD flow and OpenSTA at the slow and fast Liberty, CI on 5c56903
 
 The preamplifier's closed-loop factor, the filter amplifier's factor at 1.62 V and 125 C with fast
-transistors, the switch drivers' time before the bias pulse at fast corners and the noise are
-open items of this release. The README and signoff/pending give their figures and reasons.
+transistors, the switch drivers' time before the bias pulse at fast corners, the noise, the
+deadband settling with 1 kOhm sense lines, the supply ripple's square, the settled readings at ss
+and everything at ff, 1.62 V and 125 C are open items of this release. signoff/pending gives their
+figures and reasons.
 
 Curves
 ------
@@ -268,8 +273,10 @@ Curves
 
    Shift of the output that a 50 mV triangle of converter ripple leaves after demodulation, against
    the converter's phase, for several differences between the deadband widths after ph1 and ph2,
-   from the model at tt. With equal widths the residue lands on odd multiples of 105 kHz and leaves
-   no DC.
+   from the model at tt. It follows only the supply's path into the core behind the input chopper,
+   where equal widths leave no DC. The path ahead of the chopper, through the input capacitors
+   into the sense lines, is larger and is not in this plot (design notes, Supply ripple ahead of the
+   chopper).
 
 .. figure:: preamp_core_klayout.png
 

@@ -605,7 +605,7 @@ loop_preamp  open-loop gain (60 dB)        70.2 dB      63.6 dB      68.8 dB    
 loop_preamp  time constant (no row)        5.80 ns      7.56 ns      5.09 ns      7.25 ns      8.62 ns
 drivers      break-before-make (1 ns)      5.20 ns      3.04 ns      3.06 ns      3.06 ns      5.46 ns
 drivers      short to pulse (25 ns)        35.5 ns      21.6 ns *    20.4 ns *    20.4 ns *    38.7 ns
-drivers      pulse end to short end (3 ns) 9.38 ns      5.56 ns      4.81 ns      4.81 ns      10.4 ns
+drivers      pulse to short's end (3 ns)   9.38 ns      5.56 ns      4.81 ns      4.81 ns      10.4 ns
 oneshot      t_d at -40 and 125 C          155, 164 ns  99, 100 ns   96, 101 ns   96, 101 ns   160, 168 ns
 oneshot      bow of t_d (3 ns)             0.21 ns      1.43 ns      0.08 ns      0.08 ns      0.19 ns
 oneshot      after ph1 against ph2 (1 ns)  0.12 ns      0.12 ns      0.10 ns      0.10 ns      0.14 ns
@@ -677,22 +677,22 @@ run at 27 C. The output is
 
 and each factor has its own block run:
 
-============================  ======================  ==============================================
-factor                        name in the model       block run
-============================  ======================  ==============================================
-dVBE_open                     ``dvbe_open_v``         front end with its force and sense lines, op
-Cin/Cfb                       ``capacitor_ratio``     the core's capacitors as the netlist holds
-                                                      them, MIM units and wiring, in an ``.ac`` run
-                                                      (``benches/model/capacitors.sp``)
-(1 + 1/(A beta))^-1           ``preamp_loop``         ``loop_preamp`` at 100 Hz with the chopped level
-1 + x/2                       ``pulse_factor``        preamplifier chopped gain with over without
-                                                      the bias pulses
-p, R_on against R1 + R4       ``pass_factor``         deadband switch's drop in the chopped run
+============================  =========================  ==============================================
+factor                        name in the model          block run
+============================  =========================  ==============================================
+dVBE_open                     ``dvbe_open_v``            front end with its force and sense lines, op
+Cin/Cfb                       ``capacitor_ratio``        the core's capacitors as the netlist holds
+                                                         them, MIM units and wiring, in an ``.ac`` run
+                                                         (``benches/model/capacitors.sp``)
+(1 + 1/(A beta))^-1           ``preamp_loop``            ``loop_preamp`` at 100 Hz with the chopped level
+1 + x/2                       ``pulse_factor``           preamplifier chopped gain with over without
+                                                         the bias pulses
+p, R_on against R1 + R4       ``pass_factor``            deadband switch's drop in the chopped run
 R2/(R1 + R4) with R_on        ``filter_resistor_ratio``  filter's static gain over its loop factor
-(1 + 1/(A beta)_f)^-1         ``filter_loop``         ``loop_filter`` at 100 Hz
-n, the input network          ``input_network``       widths of the deadband, R1 and R4 from the
-                                                      filter's op, b from the chopped run
-============================  ======================  ==============================================
+(1 + 1/(A beta)_f)^-1         ``filter_loop``            ``loop_filter`` at 100 Hz
+n, the input network          ``input_network``          widths of the deadband, R1 and R4 from the
+                                                         filter's op, b from the chopped run
+============================  =========================  ==============================================
 
 The preamplifier's chopped run drives the core and its drivers from sources with the one-shot's
 width and delay, with the real filter as its load, and averages the output over each pass window.
@@ -712,7 +712,7 @@ and prints it against the chopped run as ``chopped_gain_error_pct``, which the r
 OTA's own nodes enters only through beta in the loop factor, so the array's Cin and Cfb are the
 capacitances across the input and feedback paths, less the couplings to the other side.
 
-The noise at the output is
+The noise at the output is::
 
    S_out(f) = |h(f)|^2 [ (G_pre G_filter)^2 sum |w_n/w_0|^2 S_fe(|f - n f_chop|)
               + G_filter^2 sum |m_n/w_0|^2 S_pre(|f - n f_chop|) ] + S_filter(f)
@@ -932,3 +932,123 @@ Results table that could not read a row under conditions
    what they ran on, instead of "extracted core". Each case has a test in
    tests/test_results_table.py.
 
+CI time
+-------
+
+The clean-clone runs of ``.ci/run`` on 3b72f24, 5c56903 and 8775b21 took 84 to 106 minutes of the
+120 that a landing allows. signoff's report gives a time for each check but not for each bench, so
+``.ci/run`` now prints each configuration's time and, from the start and end of every run folder,
+each bench's (``tools/bench_times.py``). Those times did not exist before, so the figures before the
+change below come from single runs of the same decks on this machine.
+
+Where the time went
+   A whole-channel run of 250 us at tt with a 5 ns largest step made 274404 Newton iterations over
+   85638 accepted and 11303 rejected time points, on 1943 equations, in 652 s of analysis beside
+   one other run (ngspice's ``rusage``). Loading the devices took 431 s, factoring 101 s and solving
+   25 s. The 5 ns limit alone forces 50000 points, and most of the rest come in short steps after
+   the breakpoints of CLK's edges and the switching in each half period: in one chopping period at a
+   20 ns step, 1491 of 2191 points are shorter than 1 ns and 951 lie within 25 ns of a CLK edge. The
+   same run takes 11 minutes on a core beside one other run and about 1.4 times as long per
+   iteration when the machine is full. The whole channel had 35 such runs in CI, and the model
+   bench's two chopped preamplifier runs of 88 us at a 1 ns step took 25 minutes each beside the
+   others, as long as a whole-channel run.
+
+Largest step and tolerance
+   ============================  =========  ==========  ==========  ================================
+   run (250 us)                  corner     iterations  points      reading
+   ============================  =========  ==========  ==========  ================================
+   5 ns, reltol 3e-4             tt         274404      85638       430.2885 mV
+   20 ns, reltol 3e-4            tt         205514      51460       within 3.5 uV of 5 ns
+   20 ns, reltol 3e-4            ss_hot     200754      50398       within 1.2 uV of 5 ns
+   20 ns, reltol 3e-4            ss_cold    224882      61125
+   20 ns, reltol 1e-3            ss_hot     155184      39454       14 to 241 uV off the 5 ns run
+   20 ns, reltol 1e-3            ss_cold    173082      49141       72 to 255 uV off 3e-4
+   20 ns, gear                   tt         248409      62300
+   20 ns, CLK edges of 5 ns      tt         199887      49204
+   ============================  =========  ==========  ==========  ================================
+
+   Every whole-channel deck now runs at a 20 ns step and reltol 3e-4. The looser tolerance took 23%
+   fewer iterations but let the readings at ss wander again, by up to 0.18 K. Gear integration cost 21% more,
+   and slower CLK edges saved only 3%, so neither was taken. Since the bias pulse acts inside the
+   plate short, on the DC error alone, the coarser step no longer blurs it, unlike the 20 ns runs
+   recorded under Output wander with a coarse time step.
+
+Time to a settled reading
+   Hold lasts 48.5 us, and the filter then rises from zero with a ringing tail. The 20 ns runs were
+   within 7 uV (0.005 K) of their 250 us value from 183 us at tt and ss_cold and from 202 us at
+   ss_hot, and their chopping period ending at 221 us read 0.8, 3.0 and 4.4 uV from it. The decks
+   now end at 220 us. A shorter hold was read against the specification before it was built (see
+   the design review) and was not built, because the virtual grounds' common mode at ss_cold and the
+   filter's start-up need most of the present hold. The step bench applies its step at 130 us
+   instead of 170 us and ends at 240 us. Both of its runs carry the last of the power-up's tail, the
+   static run's 7% larger, so it cancels in the difference (0.0018 K at tt against 0.0013 K
+   before, ``signoff sim`` of ``step``).
+
+Chopped preamplifier runs of the model
+   With trtol 1 the model's chopped preamplifier runs read the gain within 7 ppm of a 1 ns step at
+   a 5 ns largest step (7 samples of both runs at tt), and the pulses' factor within 7 ppm. They now
+   run at 5 ns. The preamplifier gain bench of signoff/blocks.toml did not: at 5 ns its samples
+   stopped alternating as a chopped sequence, and its post script refused them, so it stays at 1 ns.
+
+Workers and packing
+   The supply, step and ripple benches run their runs side by side, and the temperature bench two
+   at a time. The three configurations still run side by side. In the clean-clone run on f31bfc4,
+   with the temperature bench at four workers, about 30 ngspice runs shared the eight cores for the
+   first hour, and a whole-channel run then took about 13 CPU minutes against 11 beside one other
+   run, so the bench is back at two.
+
+What cannot be cut
+   Benches share no results, so some runs repeat others. The function bench's run is one of the
+   temperature bench's at each corner, ss_cold and ss_hot repeat the temperature bench's four runs,
+   and signoff runs the model bench at tt twice, once for the noise and once at 27 C for the
+   agreement, because the rows name the corner and the temperature apart.
+
+The clean-clone run on f31bfc4 began at 11:54:51. Its whole-channel configuration still held the
+crossing ff_hot_1v62 and the supply bench, 48 whole-channel runs in all. At 13:43, 108 minutes in,
+it was running the model bench at four of its six conditions and the function bench at four
+corners, and the supply bench had not started. The blocks configuration ended in SIGNOFF OPEN after 70 minutes of
+simulation. With the whole channel past CI's 120 minutes, the crossing and the supply bench moved to
+benches/range.toml, which ``make range`` runs, and CI keeps the four locked corners. The blocks
+configuration's benches in that run, from ``tools/bench_times.py`` (busy minutes add up every run's
+length on the shared machine, span runs from a bench's first start to its last end):
+
+=================  ====  =========  =========  =======
+bench              runs  busy min   span min   longest
+=================  ====  =========  =========  =======
+filter_hold        8     153.8      39.7       22.0
+preamp_gain        3     151.5      51.1       50.8
+oneshot            8     135.2      17.1       17.1
+drivers            8     42.5       11.3       6.1
+loop_preamp        8     17.9       3.6        3.6
+loop_filter        8     2.4        0.6        0.4
+=================  ====  =========  =========  =======
+
+The whole-channel configuration's temperature bench took 61 minutes for its 20 runs and the mismatch
+bench 61 minutes for its 30 samples, side by side.
+
+Whole-channel figures of that run
+   These had been read from the run's logs when it was still going (extracted core):
+
+   ==========================================  ========  ========  ========  ========  ===========
+   figure                                      tt        ss_cold   ss_hot    ff_hot    ff_hot_1v62
+   ==========================================  ========  ========  ========  ========  ===========
+   error after the fit, worse of 27 and 85 C   0.050 K   0.065 K   0.065 K   0.064 K   0.658 K
+   step error 100 us after the step            0.0036 K  0.017 K   0.034 K   0.0034 K  0.018 K
+   deadband settling, 1 kOhm sense lines       0.92 mV   1.27 mV   3.87 mV   3.58 mV   4.82 mV
+   preamplifier phase margin                   74.4 deg  75.5 deg  75.1 deg  72.9 deg  73.3 deg
+   preamplifier common-mode phase margin       62.7 deg  64.5 deg  66.4 deg  61.3 deg  64.4 deg
+   filter phase margin                         68.8 deg  74.1 deg  71.6 deg  61.2 deg  62.3 deg
+   bias start-up                               1.45 us   2.17 us   2.53 us   1.06 us   1.59 us
+   ==========================================  ========  ========  ========  ========  ===========
+
+   At tt the output read 430.2927 mV (+0.0037%), the first valid reading came 143.8 us after
+   RST_N rose, the power was 1.534 mW, and the model read 0.0485 K rms of noise, 0.028 K of
+   agreement and 0.0023% on the chopped gain. The slope spread was 0.85% (3 sigma of 30). The
+   ripple bench read 247.4 uV (0.173 K) for the square and -37.8 uV for the sine at the model's
+   worst phase, against the model's 245.4 and -157.0 uV, a ratio of 10.5 against the row's 1. In
+   hold the sense lines carried 27 uA from E8 to E1, and 12 nA while chopping.
+
+CI is therefore not near the 45 minutes that the plan asks for, nor the specification's 30. The
+whole channel's runs are the most of it, each about 11 CPU minutes at a 20 ns step with the machine
+full, and the filter's settling after hold sets their length. A faster start of the channel itself
+is the lever left, which is a change of the design.

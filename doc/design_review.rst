@@ -2,8 +2,9 @@ Design review
 =============
 
 Each fault below was found in the plan by a worked case, and the plan was fixed. R1 to R11 came
-before design work started, S1 and S2 from a second reading of the plan, and R12 to R16 from a
-reading of the built channel's benches. The last two columns name the bench or run that covers each
+before design work started, S1 and S2 from a second reading of the plan, R12 to R16 from a
+reading of the built channel's benches, and R17 to R25 from a reading of the built channel against
+the whole specification. The last two columns name the bench or run that covers each
 fix and what it gave in one run of both signoff configurations at the four corners, with the
 preamplifier core extracted in the whole channel (see Results in the README).
 
@@ -184,6 +185,90 @@ preamplifier core extracted in the whole channel (see Results in the README).
      - the mirror fault is caught, and the counter wrapping at 18 gives 313 failures in the logic
        bench; the noise slip raises the model's noise, but its row is not met without it, so its
        fault entry waits (see signoff/pending)
+
+   * - R17
+     - The locked corners pair ff with 1.98 V. At ff, 1.62 V and 125 C both amplifiers' loop gains
+       are lowest, and whole-channel runs there left 0.49 K at 27 C and 0.67 K at 85 C after the
+       fit, against 0.5 K, with no whole-channel row at that corner.
+     - high
+     - ff_hot_1v62 is a corner of benches/range.toml, which includes signoff/isoblank.toml, so
+       every whole-channel row runs there (``make range``). It was a corner of
+       signoff/isoblank.toml in the clean-clone run on f31bfc4, which then did not fit CI's time.
+     - every row of signoff/isoblank.toml at ff_hot_1v62
+     - missed, 0.658 K at 85 C after the fit (clean-clone run on f31bfc4, extracted core), and
+       the settled rows there have no bound, because the output drifts by 3 uV per chopping
+       period; pending for the amplifiers' second cut
+   * - R18
+     - No bench moved the supply with process and temperature held. Whole-channel runs moved 0.37 K
+       between 1.62 and 1.98 V at tt and 27 C and 1.85 K at ff and 125 C.
+     - high
+     - A supply bench and the row ``supply_shift`` of 0.05 K at tt and at ff_hot.
+     - ``supply`` bench, ``supply_shift``, ``settled_supply`` (benches/range.toml)
+     - missed, 0.370 K at tt and 1.845 K at ff_hot (``signoff sim`` of ``supply``, extracted core),
+       pending for the amplifiers' second cut; at ff and 1.62 V the output drifts by 3 uV per
+       chopping period, so ``settled_supply`` has no bound there
+   * - R19
+     - The ripple row used one sine in phase with CLK. A square of the same fundamental moved the
+       output by 0.135 K, and the model followed only the supply's path into the core, where equal
+       widths cancel it.
+     - medium
+     - The row takes the worse of the sine at the model's worst phase and a 30%-duty square, and
+       the model follows every path of the supply, ahead of the chopper too.
+     - ``supply_ripple``, ``model_ripple``, ``benches/ripple_path.sp``, tests/test_supply.py
+     - the mechanism is found, ripple through Cin ahead of the chopper (design notes, Supply ripple
+       ahead of the chopper); both rows missed, 0.172 K for the square and a model ratio of 12.2 for
+       the sine (``signoff sim`` of ``ripple`` at tt), pending
+   * - R20
+     - The mismatch bench read the preamplifier's output, so the filter's resistor ratio was left
+       out of the slope spread.
+     - medium
+     - Each sample adds the filter's static gain from a deck with the same devices, so the same
+       draw.
+     - ``slope_spread``, tests/test_mismatch.py
+     - met, 0.85% (3 sigma of 30 samples at tt) against 0.60% for the preamplifier alone (clean-clone CI
+       on f31bfc4, extracted core)
+   * - R21
+     - ``loop_preamp`` ran the core on an ideal 10 uA and vcm_pre, which flattered its rows.
+     - medium
+     - The bias block feeds every fixture.
+     - ``preamp_stability``, ``preamp_cm_stability``, ``preamp_loop_fit``
+     - the margins hold, 73.0 deg and 70.2 deg common mode at tt on the schematic; the fit error
+       grew to 0.150 K at tt and 1.078 K at ff_hot_1v62 (schematic), pending for the second cut
+   * - R22
+     - The deadband bench used 100 Ohm sense lines while the step row applies its step through
+       1 kOhm, and the input pole sets the deadband settling.
+     - medium
+     - The deadband row holds at 1 kOhm, the largest sense-line resistance in the datasheet.
+     - ``deadband_settling``
+     - missed, 3.87 mV at ss_hot, 3.58 mV at ff_hot and 4.82 mV at ff_hot_1v62 with the logic's
+       buffers in place (clean-clone CI on f31bfc4, extracted core), set by the input pole, pending
+   * - R23
+     - The logic's bridges drove the analog blocks from ideal levels, so the drivers never saw the
+       supply's ripple or ramp on their inputs.
+     - low
+     - The kit's sky130_fd_sc_hd__buf_2 on VDD between the bridges and the analog blocks.
+     - ``supply_ripple``, ``function``
+     - built; a whole channel at tt read 4.2 uV (0.003 K) more with the buffers, and hold still ends
+       48.5 us after the reset (5 ns runs of the function deck, extracted core)
+   * - R24
+     - The model's loop factors cancelled, because Cin/Cfb was taken as the chopped gain over the
+       loop factor, and the tests left the filter's shape on the folded noise, the division by w_0
+       and the records untested.
+     - medium
+     - Cin/Cfb from the capacitors, a predicted chopped gain against the chopped run, and tests with
+       known answers for each path.
+     - ``model_chopped_gain``, ``model_agreement``, tests/test_model_*.py
+     - met, the predicted chopped gain within 0.009% of the chopped run at 27 C at tt, ss_cold and
+       ff_hot (``signoff sim`` of ``model``, extracted core); the model's tests pass
+   * - R25
+     - CI took 100 to 106 minutes of the 120 that a landing allows, against the plan's 30.
+     - high
+     - Find the time per bench and cut it where it goes, keeping every row, corner and sample.
+     - ``.ci/run`` on a clean clone, with its time per configuration and bench
+     - not met; the whole channel runs at a 20 ns step and 220 us, and ``.ci/run`` prints the time of
+       each configuration and bench, but the clean-clone run on f31bfc4 with the crossing and the
+       supply bench went past 120 minutes, so both moved to ``make range``; CI with the four locked
+       corners alone has not been timed (design notes, CI time)
 
 Changes read before they were built
 -----------------------------------

@@ -30,69 +30,18 @@ records each design failure with its cause and fix, and doc/design_review.rst th
 
 ## Results
 
-The tables come from the clean-clone run of `.ci/run` on commit 5c56903, which ended green after
-6367 s on 8 cores with every configuration in SIGNOFF OPEN. `make results` (tools/results_table.py)
-wrote them from that run's reports. The whole-channel rows of signoff/isoblank.toml run on the
-extracted preamplifier core, with its fingers merged, and on the other blocks' schematics. The
-corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high passives) and
-ff_hot (ff, 1.98 V, 125 C, low passives). A star marks a value that misses its limit.
+The tables come from the clean-clone run of `.ci/run` on commit f31bfc4. `make results`
+(tools/results_table.py) wrote them from that run's reports. Its whole-channel configuration had not
+ended when this commit was made, so its table is not here, and the tables of the run on 5c56903 are
+gone rather than left beside a changed design. The design notes and signoff/pending give every
+whole-channel figure that had been read by then, each with its bench, corner and netlist. In that
+run signoff/isoblank.toml still held the crossing ff_hot_1v62 and the supply bench, which now run in
+benches/range.toml (`make range`), because with them CI did not end within its 120 minutes.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
-|---|---|---|---|---|---|---|---|---|
-| temperature_error | at most 0.5 K | 0.0541 | 0.0671 | 0.0671 | 0.0673 |  | extracted core | met |
-| slope_spread | at most 0.003333 mV/K, sigma/mean | 0.001997 |  |  |  |  | extracted core | met |
-| deadband_settling | at most 3 mV | 0.3077 | 0.2192 | 2.359 | 1.912 |  | extracted core | met |
-| deadband_settling_stretch | at most 1 mV | 0.3077 | 0.2192 | 2.359 * | 1.912 * |  | extracted core | stretch missed |
-| step_settling | at most 0.25 K | 0.0013 | 0.0172 | 0.0339 | 0.0038 |  | extracted core | met |
-| noise | at most 0.04 K rms | 0.04846 * |  |  |  |  | model on the extracted core | missed, pending |
-| noise_stretch | at most 0.025 K rms | 0.04846 * |  |  |  |  | model on the extracted core | stretch missed |
-| supply_ripple | at most 0.1 K | 0.04764 |  |  |  |  | extracted core | met |
-| power | at most 4 mW | 1.534 |  |  |  |  | extracted core | met |
-| function_typical | -3 to 3 % | 0.00272 |  |  |  |  | extracted core | met |
-| function_corners | -6 to 6 % | 0.00272 | -0.3862 | -0.3297 | 0.3378 |  | extracted core | met |
-| preamp_stability | at least 60 deg | 74.26 | 77.74 | 74.75 | 71.34 |  | extracted core | met |
-| preamp_cm_stability | at least 45 deg | 62.49 | 66.9 | 65.96 | 59.08 |  | extracted core | met |
-| filter_stability | at least 55 deg | 68.84 | 74.12 | 71.56 | 61.17 |  | extracted core | met |
-| filter_cm_stability | at least 45 deg | 105.7 | 121.8 | 116.4 | 92 |  | extracted core | met |
-| bias_startup | at most 20 us | 1.45 | 2.167 | 2.526 | 1.056 |  | extracted core | met |
-| model_agreement | at most 0.2 K | 0.0299 | 0.0003 | 0.0003 | 0.0807 |  | model on the extracted core | met |
-| logic_bench | at most 0 | 0 |  |  |  |  | RTL | met |
-| logic_reset | at most 0 | 0 |  |  |  |  | RTL | met |
-| flow_setup_slack | at least 0 ns | 9.98 |  |  |  |  | routed netlist | met |
-| flow_hold_slack | at least 0 ns | 0.0948 |  |  |  |  | routed netlist | met |
-| flow_violations | at most 0 | 0 |  |  |  |  | routed netlist | met |
-| hold_after_reset | at least 40 us | 48.55 | 48.55 | 48.55 | 48.55 |  | extracted core | met |
-| settled_function | at most 0.02 K | 0 | 0.00028 | 0.00064 | 0.00035 |  | extracted core | met |
-| settled_temperature | at most 0.02 K | 0.00028 | 0.00068 | 0.00068 | 0.00035 |  | extracted core | met |
-| settled_ripple | at most 0.02 K | 0.00028 |  |  |  |  | extracted core | met |
-| settled_step | at most 0.02 K | 0.00014 | 0.00021 | 7e-05 | 0.00042 |  | extracted core | met |
-| settled_model | at most 0.02 K | 0.00028 | 0.00035 | 0.00035 | 0.00033 |  | model on the extracted core | met |
-
-The model's rows are from the model bench, and model_agreement runs at 27 C at each corner, where
-ss_cold and ss_hot are the same run. The row settled_model was added after that run. Its values are
-the figure channel_unsettled_k that the model bench printed in the same run, and the table writer
-did not make its line. The model splits the noise at tt into 0.018 K from the front
-end, 0.042 K from the preamplifier and 0.015 K from the filter. The logic's rows are from Icarus and
-from the stock OpenROAD flow with OpenSTA. The worst setup slack is on the 10 ns bound from RST_N to
-the synchroniser, and the clocked paths keep at least 378 ns. The worst hold slack is a removal
-check at the fast corner.
-
-The temperature bench prints the part of the error after the fit that the PNP pair leaves (from
-delta-VBE at the sense lines) and the part that the electronics leave (from the output over
-delta-VBE), each after the same fit. In the same run it read:
-
-| corner | error at 27 C | error at 85 C | pair at 27 C | pair at 85 C | electronics, worst |
-|---|---|---|---|---|---|
-| tt | +0.010 K | +0.054 K | -0.089 K | -0.054 K | 0.108 K |
-| ss_cold, ss_hot | +0.020 K | +0.067 K | -0.079 K | -0.045 K | 0.112 K |
-| ff_hot | +0.019 K | +0.067 K | -0.104 K | -0.068 K | 0.136 K |
-
-The step bench also prints the incremental gain over the step beside the ratio before it. At ss_hot
-they read 7.715 and 7.877, because the reading before the step, at 160 us, is still 0.96 K from
-settled. The step row therefore compares the output with the run that has the step from power-up.
-
-The block rows come from signoff/blocks.toml in the same run, on the schematics. The column of other
-corners gives the worst of the four crossings of supply and passives.
+The block rows come from signoff/blocks.toml, on the schematics, where the configuration ended in
+SIGNOFF OPEN. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high
+passives) and ff_hot (ff, 1.98 V, 125 C, low passives). The column of other corners gives the worst of
+the four crossings of supply and passives. A star marks a value that misses its limit.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
 |---|---|---|---|---|---|---|---|---|
@@ -106,11 +55,11 @@ corners gives the worst of the four crossings of supply and passives.
 | filter_loop_fit | at most 0.05 K | 0.0161 | 0.0172 | 0.0172 | 0.0218 | 0.1494 * (ff_hot_1v62) | schematic | missed, pending |
 | filter_first_stage_cm_stability | at least 45 deg | 82.24 | 82.43 | 83.52 | 81.54 | 80.64 (ss_hot_passives_low) | schematic | met |
 | switch_path_fit | at most 0.05 K | 0.0128 | 0.0265 | 0.0265 | 0.0082 | 0.0355 (ss_hot_passives_low) | schematic | met |
-| preamp_time_constant | at most 9 ns | 6.645 |  |  |  |  | schematic | met |
-| preamp_open_loop_gain | at least 60 dB | 68.32 | 69.43 | 66.37 | 66.31 | 63.55 (ff_hot_1v62) | schematic | met |
-| preamp_loop_fit | at most 0.05 K | 0.0879 * | 0.1417 * | 0.1417 * | 0.0691 * | 0.3551 * (ff_hot_1v62) | schematic | missed, pending |
-| preamp_stability_crossed | at least 60 deg |  |  |  |  | 68.16 (ss_hot_passives_low) | schematic | met |
-| preamp_cm_stability_crossed | at least 45 deg |  |  |  |  | 65.79 (ss_hot_passives_low) | schematic | met |
+| preamp_time_constant | at most 9 ns | 6.486 |  |  |  |  | schematic | met |
+| preamp_open_loop_gain | at least 60 dB | 68.36 | 68.66 | 66.31 | 65.86 | 61.68 (ff_hot_1v62) | schematic | met |
+| preamp_loop_fit | at most 0.05 K | 0.1504 * | 0.1831 * | 0.1831 * | 0.1633 * | 1.078 * (ff_hot_1v62) | schematic | missed, pending |
+| preamp_stability_crossed | at least 60 deg |  |  |  |  | 70.32 (ss_hot_passives_low) | schematic | met |
+| preamp_cm_stability_crossed | at least 45 deg |  |  |  |  | 68.38 (ss_hot_passives_low) | schematic | met |
 | preamp_pulse_fit | at most 0.05 K | 0.004 | 0.0039 |  | 0.0056 |  | schematic | met |
 | drivers_break_before_make | at least 1 ns | 4.06 | 5.13 | 5.13 | 3.17 | 3.04 (ff_hot_1v62) | schematic | met |
 | drivers_pulse_settle | at least 25 ns | 28.2 | 34.16 | 34.16 | 22.64 * | 20.44 * (ss_hot_passives_low) | schematic | missed, pending |
@@ -118,14 +67,16 @@ corners gives the worst of the four crossings of supply and passives.
 | mirror_ratio | 7.92 to 8.08 | 7.997 | 7.996 | 7.996 | 7.997 | 7.996 (ff_hot_1v62) | schematic | met |
 | filter_startup | at most 40 us | 19.39 | 26.69 | 23.16 | 14.12 | 25.22 (ss_cold_1v98) | schematic | met |
 
-signoff/preamp_core.toml checks the drawn core alone, on its extracted netlist, in the same run.
+signoff/preamp_core.toml checks the drawn core alone, on its extracted netlist, and ended in SIGNOFF
+OPEN in the same run.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
 |---|---|---|---|---|---|---|---|---|
-| phase_margin | at least 60 deg | 74.25 | 77.72 |  | 71.34 |  | extracted | met |
-| preamp_loop_fit | at most 0.05 K | 0.0986 * | 0.1604 * |  | 0.0765 * |  | extracted | missed, pending |
+| phase_margin | at least 60 deg | 74.4 | 75.46 |  | 72.89 |  | extracted | met |
+| preamp_loop_fit | at most 0.05 K | 0.1678 * | 0.2069 * |  | 0.1801 * |  | extracted | missed, pending |
 
-`make headroom` lists the operating point at ss, 1.62 V and -40 C.
+`make headroom` lists the operating point at ss, 1.62 V and -40 C. The design notes give the time of
+each configuration and bench.
 
 ## Ports
 
