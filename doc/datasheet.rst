@@ -51,7 +51,7 @@ CLK                                 2.1 MHz (476.2 ns)
 chopping frequency                  105 kHz, ph1 and ph2 ten CLK each
 hold after RST_N rises              48.5 us
 deadband t_d after each phase edge  128 ns at tt, 96 to 168 ns over the corners and crossings
-first valid reading after RST_N     143.8 us at tt, within 0.25 K of the settled output for good
+first valid reading after RST_N     144 us at tt, 125 to 172 us over the corners, within 0.25 K for good
 ==================================  ===========================================================
 
 The hold and the widths of the deadband come from the function and oneshot rows of the clean-clone

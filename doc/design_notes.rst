@@ -1006,8 +1006,8 @@ What cannot be cut
 The clean-clone run on f31bfc4 began at 11:54:51. Its whole-channel configuration still held the
 crossing ff_hot_1v62 and the supply bench, 48 whole-channel runs in all. At 13:43, 108 minutes in,
 it was running the model bench at four of its six conditions and the function bench at four
-corners, and the supply bench had not started. The blocks configuration ended in SIGNOFF OPEN after 70 minutes of
-simulation. With the whole channel past CI's 120 minutes, the crossing and the supply bench moved to
+corners, and the supply bench had not started. The blocks configuration ended in SIGNOFF OPEN after 4220 s and
+preamp_core after 1602 s. With the whole channel past CI's 120 minutes, the crossing and the supply bench moved to
 benches/range.toml, which ``make range`` runs, and CI keeps the four locked corners. The blocks
 configuration's benches in that run, from ``tools/bench_times.py`` (busy minutes add up every run's
 length on the shared machine, span runs from a bench's first start to its last end):
@@ -1039,10 +1039,11 @@ Whole-channel figures of that run
    preamplifier common-mode phase margin       62.7 deg  64.5 deg  66.4 deg  61.3 deg  64.4 deg
    filter phase margin                         68.8 deg  74.1 deg  71.6 deg  61.2 deg  62.3 deg
    bias start-up                               1.45 us   2.17 us   2.53 us   1.06 us   1.59 us
+   gain against 8 (kT/q) ln 8                  +0.004%   -0.387%   -0.330%   +0.353%   -0.123%
+   first valid reading after RST_N             143.8 us  153.3 us  172.4 us  124.7 us  124.7 us
    ==========================================  ========  ========  ========  ========  ===========
 
-   At tt the output read 430.2927 mV (+0.0037%), the first valid reading came 143.8 us after
-   RST_N rose, the power was 1.534 mW, and the model read 0.0485 K rms of noise, 0.028 K of
+   At tt the output read 430.2927 mV, the power was 1.534 mW, and the model read 0.0485 K rms of noise, 0.028 K of
    agreement and 0.0023% on the chopped gain. The slope spread was 0.85% (3 sigma of 30). The
    ripple bench read 247.4 uV (0.173 K) for the square and -37.8 uV for the sine at the model's
    worst phase, against the model's 245.4 and -157.0 uV, a ratio of 10.5 against the row's 1. In
