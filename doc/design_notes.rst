@@ -1023,8 +1023,22 @@ loop_preamp        8     17.9       3.6        3.6
 loop_filter        8     2.4        0.6        0.4
 =================  ====  =========  =========  =======
 
-The whole-channel configuration's temperature bench took 61 minutes for its 20 runs and the mismatch
-bench 61 minutes for its 30 samples, side by side.
+The whole-channel configuration's benches that had ended by 13:55, 120 minutes in, from the same
+tool (the model bench had one condition and the supply bench both corners still to go):
+
+=================  ====  =========  =========  =======
+bench              runs  busy min   span min   longest
+=================  ====  =========  =========  =======
+temperature        5     307.5      63.4       63.4
+mismatch           30    196.7      64.2       8.3
+step               5     145.9      36.7       30.4
+function           5     99.0       36.1       23.1
+deadband           5     48.2       11.0       9.9
+ripple             1     33.4       33.4       33.4
+power              1     7.3        7.3        7.3
+flow               1     5.7        5.7        5.7
+loop_preamp        5     3.6        2.2        1.1
+=================  ====  =========  =========  =======
 
 Whole-channel figures of that run
    These had been read from the run's logs when it was still going (extracted core):
