@@ -1024,7 +1024,7 @@ loop_filter        8     2.4        0.6        0.4
 =================  ====  =========  =========  =======
 
 The whole-channel configuration's benches that had ended by 13:55, 120 minutes in, from the same
-tool (the model bench had one condition and the supply bench both corners still to go):
+tool (the model and supply benches were still running):
 
 =================  ====  =========  =========  =======
 bench              runs  busy min   span min   longest
