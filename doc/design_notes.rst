@@ -995,7 +995,11 @@ Workers and packing
    at a time. The three configurations still run side by side. In the clean-clone run on f31bfc4,
    with the temperature bench at four workers, about 30 ngspice runs shared the eight cores for the
    first hour, and a whole-channel run then took about 13 CPU minutes against 11 beside one other
-   run, so the bench is back at two.
+   run, so the bench is back at two. signoff starts the benches in the order of their rows, so the
+   model bench's conditions, the longest chains, began only 100 minutes into that run, when the
+   temperature, mismatch, deadband and step benches had freed their places. ``.ci/run`` therefore
+   gives the whole-channel configuration 12 jobs, so that they start while the others run. This
+   setting has not been timed in a whole run.
 
 What cannot be cut
    Benches share no results, so some runs repeat others. The function bench's run is one of the
