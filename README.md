@@ -181,7 +181,11 @@ The step bench runs the channel twice, once with the 3.6 mV step at 130 us and o
 power-up, and takes the worst instantaneous difference over one chopping period from 100 us after
 the step. Both runs carry the last of the power-up's tail, the static run's 7% larger, so it cancels
 in the difference. The supply bench reads the settled output at 1.62 and 1.98 V with the corner's
-process and temperature, at tt and at ff_hot. The mismatch bench takes each sample's slope at the
+process and temperature, at tt and at ff_hot. The ripple bench runs the channel quiet, under the
+locked 50 mV sine at the phase that the model finds worst, and under a 30%-duty square of the same
+50 mV peak, and takes the worse shift. It also runs the model's supply paths (benches/ripple_path.sp,
+an `.ac` run of the whole signal path in each static phase, and benches/ripple_oneshot.sp for the
+deadband widths) and holds the model's shift against the transistors' in the row model_ripple. The mismatch bench takes each sample's slope at the
 channel's output, from the preamplifier's chopped amplitude and the filter's static gain in a
 second deck with the same devices, so the same draw. ngspice has no periodic noise analysis and its
 devices are silent in transient, so the noise row is an estimate from .noise with the model's
