@@ -216,11 +216,10 @@ preamplifier core and the schematics of the other blocks. The source column name
    * - model against transistors at 27 C
      - at most 0.2 K
      - 0.028 K
-     - 0.012 K
-     - 0.012 K
-     - 0.084 K
-     - model bench at 27 C with Cin/Cfb from the capacitors: tt from CI on f31bfc4, ss from
-       ``signoff sim`` of the bench, ff_hot from the bench's block runs read by hand
+     - 0.011 K
+     - 0.011 K
+     - 0.089 K
+     - model bench at 27 C with Cin/Cfb from the capacitors, CI on f31bfc4
    * - model's ripple shift, square and sine at its worst phase
      - within 30% or 10 uV of the transistors'
      - 245 and -157 uV (missed)
