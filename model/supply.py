@@ -138,7 +138,7 @@ def output_shift_v(lines, path_phase1, path_phase2, filter_gain, f_clk, t_d1, t_
 
 
 def worst_sine_lead_deg(path_phase1, path_phase2, filter_gain, f_clk, t_d1, t_d2):
-    """The lead in [0, 180) degrees at which a sine moves the output most.
+    """The phase lead in [0, 180) degrees at which a sine moves the output most.
 
     With Q = H_1(1) S_1(1) + H_2(1) S_2(1) the shift is G a |Q| cos(lead + arg(-j Q)), so its
     magnitude peaks at lead = -arg(-j Q), and again 180 degrees later with the other sign.
