@@ -1065,7 +1065,8 @@ Whole-channel figures of that run
    agreement and 0.0023% on the chopped gain. The slope spread was 0.85% (3 sigma of 30). The
    ripple bench read 247.4 uV (0.173 K) for the square and -37.8 uV for the sine at the model's
    worst phase, against the model's 245.4 and -157.0 uV, a ratio of 10.5 against the row's 1. In
-   hold the sense lines carried 27 uA from E8 to E1, and 12 nA while chopping. At 27 C the model
+   hold the sense lines carried 27 uA from E8 to E1, and 12 nA while chopping. The supply bench read
+   0.396 K between 1.62 and 1.98 V at tt and 1.894 K at ff_hot. At 27 C the model
    bench read 0.011 K of agreement at ss and 0.089 K at ff_hot, and -0.0051% and +0.0085% on the
    chopped gain.
 

@@ -204,7 +204,7 @@ preamplifier core extracted in the whole channel (see Results in the README).
      - high
      - A supply bench and the row ``supply_shift`` of 0.05 K at tt and at ff_hot.
      - ``supply`` bench, ``supply_shift``, ``settled_supply`` (benches/range.toml)
-     - missed, 0.370 K at tt and 1.845 K at ff_hot (``signoff sim`` of ``supply``, extracted core),
+     - missed, 0.396 K at tt and 1.894 K at ff_hot (clean-clone run on f31bfc4, extracted core),
        pending for the amplifiers' second cut; at ff and 1.62 V the output drifts by 3 uV per
        chopping period, so ``settled_supply`` has no bound there
    * - R19
