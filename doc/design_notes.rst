@@ -1008,9 +1008,11 @@ What cannot be cut
    agreement, because the rows name the corner and the temperature apart.
 
 The clean-clone run on f31bfc4 began at 11:54:51. Its whole-channel configuration still held the
-crossing ff_hot_1v62 and the supply bench, 48 whole-channel runs in all. At 13:43, 108 minutes in,
-it was running the model bench at four of its six conditions and the function bench at four
-corners, and the supply bench had not started. The blocks configuration ended in SIGNOFF OPEN after 4220 s and
+crossing ff_hot_1v62 and the supply bench, 48 whole-channel runs in all. The run took 136 minutes
+(966 CPU minutes), and the whole-channel configuration 8145 s of it. At 13:43, 108 minutes in, it
+was still running the model bench at four of its six conditions and the function bench at four
+corners, and the supply bench had not started. It ended in SIGNOFF FAIL with exactly the rows that
+signoff/pending now holds for it, under isoblank and range. The blocks configuration ended in SIGNOFF OPEN after 4220 s and
 preamp_core after 1602 s. With the whole channel past CI's 120 minutes, the crossing and the supply bench moved to
 benches/range.toml, which ``make range`` runs, and CI keeps the four locked corners. The blocks
 configuration's benches in that run, from ``tools/bench_times.py`` (busy minutes add up every run's

@@ -30,9 +30,9 @@ records each design failure with its cause and fix, and doc/design_review.rst th
 
 ## Results
 
-The tables come from the clean-clone run of `.ci/run` on commit f31bfc4. `make results`
-(tools/results_table.py) wrote them from that run's reports. Its whole-channel configuration had not
-ended when this commit was made, so its table is not here, and the tables of the run on 5c56903 are
+The tables come from the clean-clone run of `.ci/run` on commit f31bfc4, which took 136 minutes.
+`make results` (tools/results_table.py) wrote them from that run's reports. Its whole-channel
+configuration ended only after the tables were written, so its table is not here, and the tables of the run on 5c56903 are
 gone rather than left beside a changed design. The design notes and signoff/pending give every
 whole-channel figure that had been read by then, each with its bench, corner and netlist. In that
 run signoff/isoblank.toml still held the crossing ff_hot_1v62 and the supply bench, which now run in
