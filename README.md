@@ -31,17 +31,59 @@ records each design failure with its cause and fix, and doc/design_review.rst th
 ## Results
 
 The tables come from the clean-clone run of `.ci/run` on commit f31bfc4, which took 136 minutes.
-`make results` (tools/results_table.py) wrote them from that run's reports. Its whole-channel
-configuration ended only after the tables were written, so its table is not here, and the tables of the run on 5c56903 are
-gone rather than left beside a changed design. The design notes and signoff/pending give every
-whole-channel figure that had been read by then, each with its bench, corner and netlist. In that
-run signoff/isoblank.toml still held the crossing ff_hot_1v62 and the supply bench, which now run in
-benches/range.toml (`make range`), because with them CI did not end within its 120 minutes.
+`make results` (tools/results_table.py) wrote them from that run's reports. In that run
+signoff/isoblank.toml still held the crossing ff_hot_1v62 and the supply bench, which now run in
+benches/range.toml (`make range`), because with them CI did not end within its 120 minutes, so the
+first table was written against benches/range.toml. The whole-channel rows run on the extracted
+preamplifier core, with its fingers merged, on the other blocks' schematics, and with the logic
+driving them through the kit's buffers. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss,
+1.62 V, -40 and 125 C, high passives) and ff_hot (ff, 1.98 V, 125 C, low passives), and ff_hot_1v62
+(ff, 1.62 V, 125 C, low passives) stands under other corners. A star marks a value that misses its
+limit.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
+|---|---|---|---|---|---|---|---|---|
+| temperature_error | at most 0.5 K | 0.0501 | 0.0651 | 0.0651 | 0.0637 | 0.6583 * (ff_hot_1v62) | extracted core | missed, pending |
+| slope_spread | at most 0.003333 mV/K, sigma/mean | 0.002839 |  |  |  |  | extracted core | met |
+| deadband_settling | at most 3 mV | 0.9186 | 1.265 | 3.874 * | 3.576 * | 4.822 * (ff_hot_1v62) | extracted core | missed, pending |
+| deadband_settling_stretch | at most 1 mV | 0.9186 | 1.265 * | 3.874 * | 3.576 * | 4.822 * (ff_hot_1v62) | extracted core | stretch missed |
+| step_settling | at most 0.25 K | 0.0036 | 0.0173 | 0.0344 | 0.0034 | 0.018 (ff_hot_1v62) | extracted core | met |
+| noise | at most 0.04 K rms | 0.04846 * |  |  |  |  | model on the extracted core | missed, pending |
+| noise_stretch | at most 0.025 K rms | 0.04846 * |  |  |  |  | model on the extracted core | stretch missed |
+| supply_ripple | at most 0.1 K | 0.1726 * |  |  |  |  | extracted core | missed, pending |
+| power | at most 4 mW | 1.534 |  |  |  |  | extracted core | met |
+| function_typical | -3 to 3 % | 0.003696 |  |  |  |  | extracted core | met |
+| function_corners | -6 to 6 % | 0.003696 | -0.3867 | -0.3304 | 0.353 | -0.1226 (ff_hot_1v62) | extracted core | met |
+| preamp_stability | at least 60 deg | 74.41 | 75.48 | 75.07 | 72.9 | 73.25 (ff_hot_1v62) | extracted core | met |
+| preamp_cm_stability | at least 45 deg | 62.66 | 64.5 | 66.36 | 61.28 | 64.38 (ff_hot_1v62) | extracted core | met |
+| filter_stability | at least 55 deg | 68.84 | 74.12 | 71.56 | 61.17 | 62.25 (ff_hot_1v62) | extracted core | met |
+| filter_cm_stability | at least 45 deg | 105.7 | 121.8 | 116.4 | 92 | 96.07 (ff_hot_1v62) | extracted core | met |
+| bias_startup | at most 20 us | 1.45 | 2.167 | 2.526 | 1.056 | 1.591 (ff_hot_1v62) | extracted core | met |
+| model_agreement | at most 0.2 K | 0.0278 | 0.0113 | 0.0113 | 0.0886 | 0.0538 (ff_hot_1v62) | model on the extracted core | met |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL | met |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL | met |
+| flow_setup_slack | at least 0 ns | 9.98 |  |  |  |  | routed netlist | met |
+| flow_hold_slack | at least 0 ns | 0.0948 |  |  |  |  | routed netlist | met |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed netlist | met |
+| model_chopped_gain | -0.1 to 0.1 % | 0.0023 | -0.0051 | -0.0051 | 0.0085 | -0.0109 (ff_hot_1v62) | model on the extracted core | met |
+| model_ripple | at most 1 | 10.51 * |  |  |  |  | extracted core | missed, pending |
+| first_reading | at most 200 us | 143.8 | 153.3 | 172.4 | 124.7 | 124.7 (ff_hot_1v62) | extracted core | met |
+| hold_after_reset | at least 40 us | 48.55 | 48.55 | 48.55 | 48.55 | 48.55 (ff_hot_1v62) | extracted core | met |
+| settled_function | at most 0.02 K |  |  |  |  | | | pending, not built |
+| settled_temperature | at most 0.02 K |  |  |  |  | | | pending, not built |
+| settled_ripple | at most 0.02 K | 0.0005 |  |  |  |  | extracted core | met |
+| settled_model | at most 0.02 K | 0.0005 | 0.00012 | 0.00012 | 7e-05 | 0.00028 (ff_hot_1v62) | model on the extracted core | met |
+| settled_step | at most 0.02 K |  |  |  |  | | | pending, not built |
+| supply_shift | at most 0.05 K | 0.3956 * |  |  | 1.894 * |  | extracted core | missed, pending |
+| settled_supply | at most 0.02 K |  |  |  |  | | | pending, not built |
+
+The settled rows that show no value are built. signoff leaves a row's values out of its report when
+one of its runs gave none, and these had no bound at ss and at ff_hot_1v62 (design notes, Readings
+that wander at ss, attempt 3), so the table tool lists them as not built.
 
 The block rows come from signoff/blocks.toml, on the schematics, where the configuration ended in
-SIGNOFF OPEN. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (ss, 1.62 V, -40 and 125 C, high
-passives) and ff_hot (ff, 1.98 V, 125 C, low passives). The column of other corners gives the worst of
-the four crossings of supply and passives. A star marks a value that misses its limit.
+SIGNOFF OPEN. The column of other corners gives the worst of the four crossings of supply and
+passives.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | other corners | netlist | status |
 |---|---|---|---|---|---|---|---|---|
