@@ -827,6 +827,12 @@ Filter gain read with its offset
    the channel's slope is 0.85% against 0.60% for the preamplifier alone (``mismatch`` with 30
    samples at tt, extracted core).
 
+Deadband settling with the logic's buffers
+   With 1 kOhm sense lines the deadband bench read 2.73 mV at ss_hot in a run before the logic's
+   outputs went through the kit's buffers, and 3.87 mV in the clean-clone run on f31bfc4 with them
+   (whole channel, extracted core). At tt the two read 0.86 and 0.92 mV. The cause of the rise at
+   ss_hot has not been traced, and the row stands in signoff/pending.
+
 Input pole from Cin alone
    (r_e + r_sense) Cin gave 8.9 ns at ss_hot for the input pole, against 30.6 ns measured, because
    the PNP array's and the sense lines' capacitance dominate. The deadband bench now measures what
