@@ -101,7 +101,10 @@ not as a placed part of the channel.
 
 The two-point fit at -40 and 125 C removes the arrays' excess delta-VBE and the slope. What is left
 at 27 and 85 C is the bow of the arrays (about 0.1 K, the temperature bench's pair part) and the
-electronics' drift.
+electronics' drift. The fit holds only at the supply at which it was taken. Between 1.62 and 1.98 V
+the output moves by 0.396 K at tt and 27 C and by 1.894 K at ff and 125 C (supply bench, extracted
+core, clean-clone run on f31bfc4), and a fit taken at one end of that range and read at the other
+fails the specification's 0.5 K at ss and at ff.
 
 Electrical characteristics
 --------------------------
@@ -122,7 +125,7 @@ preamplifier core and the schematics of the other blocks. The source column name
      - ss_hot
      - ff_hot
      - source
-   * - error at 27 and 85 C after the two-point fit
+   * - error at 27 and 85 C after the two-point fit, fit and readings at one supply
      - at most 0.5 K
      - 0.050 K
      - 0.065 K
@@ -244,9 +247,9 @@ preamplifier core and the schematics of the other blocks. The source column name
 
 The preamplifier's closed-loop factor, the filter amplifier's factor at 1.62 V and 125 C with fast
 transistors, the switch drivers' time before the bias pulse at fast corners, the noise, the
-deadband settling with 1 kOhm sense lines, the supply ripple's square, the settled readings at ss
-and everything at ff, 1.62 V and 125 C are open items of this release. signoff/pending gives their
-figures and reasons.
+deadband settling with 1 kOhm sense lines, the supply ripple's square, the output's shift with the
+supply, the settled readings at ss and everything at ff, 1.62 V and 125 C are open items of this
+release. signoff/pending gives their figures and reasons.
 
 Curves
 ------

@@ -269,6 +269,13 @@ preamplifier core extracted in the whole channel (see Results in the README).
        each configuration and bench, but the clean-clone run on f31bfc4 with the crossing and the
        supply bench went past 120 minutes, so both moved to ``make range``; CI with the four locked
        corners alone has not been timed (design notes, CI time)
+   * - R26
+     - The datasheet gave the error after the two-point fit without saying that the fit holds at
+       one supply only.
+     - medium
+     - The datasheet names the condition and the supply bench's shift.
+     - doc/datasheet.rst
+     - fixed in the datasheet, no new run
 
 Changes read before they were built
 -----------------------------------
