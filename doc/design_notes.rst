@@ -1004,8 +1004,8 @@ Workers and packing
    run, so the bench is back at two. signoff starts the benches in the order of their rows, so the
    model bench's conditions, the longest chains, began only 100 minutes into that run, when the
    temperature, mismatch, deadband and step benches had freed their places. ``.ci/run`` therefore
-   gives the whole-channel configuration 12 jobs, so that they start while the others run. This
-   setting has not been timed in a whole run.
+   gives the whole-channel configuration 12 jobs, so that they start while the others run. The
+   clean-clone run on e1f867b below was the first with it.
 
 What cannot be cut
    Benches share no results, so some runs repeat others. The function bench's run is one of the
@@ -1077,6 +1077,22 @@ Whole-channel figures of that run
    0.396 K between 1.62 and 1.98 V at tt and 1.894 K at ff_hot. At 27 C the model
    bench read 0.011 K of agreement at ss and 0.089 K at ff_hot, and -0.0051% and +0.0085% on the
    chopped gain.
+
+The clean-clone run of ``.ci/run`` on e1f867b, with an empty HOME and the four locked corners
+alone, ended green in 85 minutes (650 CPU minutes). All three configurations ended in SIGNOFF OPEN,
+open only on the rows of signoff/pending.
+
+=============  ========
+configuration  time
+=============  ========
+blocks         3212 s
+isoblank       5070 s
+preamp_core    1020 s
+whole run      5098 s
+=============  ========
+
+The temperature bench was the whole channel's longest, 77 minutes from its first run's start to its
+last run's end, then the model bench (55), the function bench (49) and the ripple bench (48).
 
 CI is therefore not near the 45 minutes that the plan asks for, nor the specification's 30. The
 whole channel's runs are the most of it, each about 11 CPU minutes at a 20 ns step with the machine

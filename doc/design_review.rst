@@ -268,7 +268,7 @@ preamplifier core extracted in the whole channel (see Results in the README).
      - not met; the whole channel runs at a 20 ns step and 220 us, and ``.ci/run`` prints the time of
        each configuration and bench, but the clean-clone run on f31bfc4 with the crossing and the
        supply bench went past 120 minutes, so both moved to ``make range``; CI with the four locked
-       corners alone has not been timed (design notes, CI time)
+       corners alone took 85 minutes (clean-clone run on e1f867b, design notes, CI time)
    * - R26
      - The datasheet gave the error after the two-point fit without saying that the fit holds at
        one supply only.
